@@ -5,6 +5,11 @@ import numpy as np
 CODES = 16
 TARGET_FC = 1.0
 
+# A fitted slope under a quarter of the designed trim step is a DAC that does not trim. The floor is
+# physical so that rounding in the fit (a flat line can fit to +1e-19) never passes as a rising one.
+DESIGNED_STEP_FC = 0.063
+MIN_SLOPE_FC = DESIGNED_STEP_FC / 4
+
 
 class TrimError(ValueError):
     pass
@@ -19,8 +24,9 @@ def fit_threshold_line(codes, thresholds_fc):
     if not np.all(np.isfinite(thresholds)):
         raise TrimError("a threshold is not finite")
     slope, offset = np.polyfit(codes, thresholds, 1)
-    if slope <= 0:
-        raise TrimError(f"threshold does not rise with the code (slope {slope:.4g} fC per code)")
+    if slope < MIN_SLOPE_FC:
+        raise TrimError(f"threshold does not rise with the code (slope {slope:.4g} fC per code, "
+                        f"floor {MIN_SLOPE_FC:.4g})")
     return offset, slope
 
 

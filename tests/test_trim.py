@@ -2,7 +2,7 @@
 
 import pytest
 
-from gerstrip.trim import TrimError, choose_code, ideal_code
+from gerstrip.trim import DESIGNED_STEP_FC, MIN_SLOPE_FC, TrimError, choose_code, ideal_code
 
 CODES = [0, 8, 15]
 
@@ -33,6 +33,16 @@ def test_falling_or_flat_threshold_fails():
         ideal_code(CODES, thresholds(1.3, -0.04))
     with pytest.raises(TrimError):
         ideal_code(CODES, thresholds(1.0, 0.0))
+    # numerically flat fits land either side of zero
+    with pytest.raises(TrimError):
+        ideal_code(CODES, thresholds(1.0, 8.0e-19))
+
+
+def test_slope_floor_is_a_quarter_of_the_trim_step():
+    assert MIN_SLOPE_FC == pytest.approx(DESIGNED_STEP_FC / 4)
+    with pytest.raises(TrimError):
+        ideal_code(CODES, thresholds(0.9, 0.9 * MIN_SLOPE_FC))
+    assert ideal_code(CODES, thresholds(0.9, 1.1 * MIN_SLOPE_FC)) == pytest.approx(0.1 / (1.1 * MIN_SLOPE_FC))
 
 
 def test_bad_inputs_fail():
