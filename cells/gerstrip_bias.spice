@@ -1,16 +1,14 @@
 * gerstrip bias
 
-.subckt gerstrip_bias iref ithr cal inj ith vbp vpi vcas vbn vbnt vbnc vbl vdd vss
+.subckt gerstrip_bias ithr cal inj ith vbp vpi vcas vbn vbnt vbnc vbl vth vdd vss
 
-* reference diode, 10 uA from iref
-XNREF iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* reference diode, 10 uA from the iref pin
+XNREF vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * nfet L 1 at 2 uA/um, gm/ID 14 table point: vbn for every sink of the channel
-Vshort iref vbn 0
 
 * PMOS load reference
-XN1 p1 vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XP1 p1 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-Vshortp p1 vbp 0
+XN1 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XP1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * injector reference
 XN2 vpi vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -25,9 +23,15 @@ XR3 c3 vss vss sky130_fd_pr__res_high_po w=0.35 l=29.2
 * 30k at 10 uA holds the input devices' drains near 0.3 V
 
 * baseline replica
-XP4 vbl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=5
-XN4 vbl vbl vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=2
-* 50 uA in 10 um lvt: the amplifiers' 5 uA/um, so vbl sits at their DC output level; the current is high so Ith drawn through Rth moves vbl little
+XP4 vbl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
+XN4 vbl vbl vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+* 20 uA in 4 um lvt: the amplifiers' 5 uA/um, so vbl sits at their DC output level
+
+* threshold replica
+* The threshold current flows from this copy of vbl, not from vbl, so a code or Ithr change leaves the held baseline alone.
+XP10 vth vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
+XN10 vth vth vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+* matched to XP4 and XN4
 
 * NMOS cascode gate
 XP5 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

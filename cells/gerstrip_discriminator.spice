@@ -1,11 +1,11 @@
 * gerstrip discriminator
 
-.subckt gerstrip_discriminator in vbl ith out vbp vbn vdd vss
+.subckt gerstrip_discriminator in vth ith out vbp vbn vdd vss
 * Note that vbn is not used inside this cell, because the second stage runs from mirrored load currents.
 
 * threshold resistor
-* Current sunk from ith by the bias cell and the trim DAC sets ref below vbl.
-XRth vbl ith vss sky130_fd_pr__res_high_po w=0.35 l=2.6 $ 3.5 kOhm, 10 uA at code 8 gives 35 mV (1 fC)
+* Current sunk from ith by the bias cell and the trim DAC sets ref below vth, the bias cell's copy of vbl.
+XRth vth ith vss sky130_fd_pr__res_high_po w=0.35 l=2.6 $ 3.5 kOhm, 10 uA at code 8 gives 35 mV (1 fC)
 
 * tail current
 XMtail1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of the 10 uA vbp diode
