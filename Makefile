@@ -7,13 +7,18 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: run check test signoff tables clean
+BLOCKS := gerstrip_preamp gerstrip_integrator1
+GDS := $(BLOCKS:%=build/gds/%.gds)
+PICTURES := $(BLOCKS:%=doc/%.png)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: run check test signoff tables layout pictures clean
 
 # three-strip channel at tt: crosstalk, peaking time and pulse counts
 run: $(VENV)/.done
 	signoff sim signoff/gerstrip.toml xtalk --corner tt
 
-check: test signoff
+check: layout test signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
@@ -25,6 +30,18 @@ signoff: $(VENV)/.done
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# drawn blocks, one gdstk script each
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.py layout/devices.py $(VENV)/.done
+	$(PYTHON) layout/$*.py $@
+
+# layout pictures for the documents, with the klayout module
+pictures: $(PICTURES)
+
+doc/%.png: build/gds/%.gds layout/render.py
+	$(KLAYOUT_PYTHON) layout/render.py --width 480 $<:$@
 
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)

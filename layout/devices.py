@@ -1,0 +1,257 @@
+# SKY130 device drawing for gdstk
+
+import gdstk
+
+LAYERS = {
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "npc": (95, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "rpm": (86, 20),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44),
+    "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44),
+    "m4": (71, 20), "capm": (89, 44), "boundary": (235, 4),
+}
+PIN = {"li": (67, 16), "m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
+LABEL = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
+
+# cut size, spacing, lower and upper landing pads
+CUTS = {
+    ("li", "m1"): ("mcon", 0.17, 0.19, (0.17, 0.33), (0.29, 0.29)),
+    ("m1", "m2"): ("via1", 0.15, 0.17, (0.32, 0.32), (0.32, 0.32)),
+    ("m2", "m3"): ("via2", 0.20, 0.20, (0.37, 0.37), (0.5, 0.5)),
+    ("m3", "m4"): ("via3", 0.20, 0.20, (0.5, 0.5), (0.5, 0.5)),
+}
+STACK = ["li", "m1", "m2", "m3", "m4"]
+WIRE = {"li": 0.17, "m1": 0.3, "m2": 0.3, "m3": 0.4, "m4": 0.4}
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    layer_number, datatype = LAYERS[layer]
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                             (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=layer_number, datatype=datatype))
+
+
+def box(cell, layer, x, y, width, height):
+    rect(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def cut_row(cell, layer, x0, x1, y, size, space, margin):
+    """Cuts of one size centred on y, spread evenly between x0 and x1 with margin at each end."""
+    span = x1 - x0 - 2 * margin
+    count = max(1, int((span - size) // (size + space)) + 1)
+    pitch = (span - size) / (count - 1) if count > 1 else 0
+    start = x0 + margin + size / 2 if count > 1 else (x0 + x1) / 2
+    for index in range(count):
+        box(cell, layer, snap(start + index * pitch), y, size, size)
+
+
+def cut_column(cell, layer, x, y0, y1, size, space, margin):
+    span = y1 - y0 - 2 * margin
+    count = max(1, int((span - size) // (size + space)) + 1)
+    pitch = (span - size) / (count - 1) if count > 1 else 0
+    start = y0 + margin + size / 2 if count > 1 else (y0 + y1) / 2
+    for index in range(count):
+        box(cell, layer, x, snap(start + index * pitch), size, size)
+
+
+def via(cell, x, y, bottom, top):
+    """Stacked vias from layer bottom up to layer top, centred on (x, y)."""
+    low = STACK.index(bottom)
+    for index in range(low, STACK.index(top)):
+        lower, upper = STACK[index], STACK[index + 1]
+        name, size, _, lower_pad, upper_pad = CUTS[(lower, upper)]
+        box(cell, name, x, y, size, size)
+        box(cell, lower, x, y, *lower_pad)
+        box(cell, upper, x, y, *upper_pad)
+
+
+def wire(cell, layer, points, width=None):
+    """Manhattan wire through points, with square ends extended by half its width."""
+    width = width or WIRE[layer]
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        rect(cell, layer, min(xa, xb) - width / 2, min(ya, yb) - width / 2,
+             max(xa, xb) + width / 2, max(ya, yb) + width / 2)
+
+
+def label(cell, layer, x, y, text, size=0.5):
+    """Port label with a pin shape under it."""
+    pin_layer, pin_type = PIN[layer]
+    cell.add(gdstk.rectangle((snap(x - size / 2), snap(y - size / 2)),
+                             (snap(x + size / 2), snap(y + size / 2)),
+                             layer=pin_layer, datatype=pin_type))
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=pin_layer, texttype=pin_type))
+    text_layer, text_type = LABEL[layer]
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=text_layer, texttype=text_type))
+
+
+class Mos:
+    """Multi-finger MOS in a row of vertical fingers, left diffusion edge at x, bottom at y.
+
+    Columns alternate source and drain from the left. Sources reach a metal 2 bus near the
+    bottom of the diffusion and drains one near the top. The gates join in a poly bar below
+    the diffusion, with a metal 1 strip on it.
+    """
+
+    END = 0.29
+    GAP = 0.29
+    BAR = 0.30
+    BAR_HEIGHT = 0.33
+    ENDCAP = 0.13
+
+    def __init__(self, cell, x, y, kind, w, l, fingers, buses=True, bus_inset=0.55):
+        self.kind, self.w, self.l, self.fingers = kind, w, l, fingers
+        pitch = l + self.GAP
+        self.gates = [x + self.END + index * pitch for index in range(fingers)]
+        self.columns = ([x + self.END / 2]
+                        + [gate + l + self.GAP / 2 for gate in self.gates[:-1]]
+                        + [self.gates[-1] + l + self.END / 2])
+        self.x0, self.x1 = x, self.gates[-1] + l + self.END
+        self.y0, self.y1 = y, y + w
+
+        # diffusion and implants
+        rect(cell, "diff", self.x0, self.y0, self.x1, self.y1)
+        implant = "psdm" if kind.startswith("pfet") else "nsdm"
+        rect(cell, implant, self.x0 - 0.125, self.y0 - 0.125, self.x1 + 0.125, self.y1 + 0.125)
+        if kind.endswith("lvt"):
+            rect(cell, "lvtn", self.x0 - 0.18, self.y0 - 0.18, self.x1 + 0.18, self.y1 + 0.18)
+
+        # gate fingers and bar
+        bar_top = self.y0 - self.BAR
+        bar_bottom = bar_top - self.BAR_HEIGHT
+        for gate in self.gates:
+            rect(cell, "poly", gate, bar_bottom, gate + l, self.y1 + self.ENDCAP)
+        rect(cell, "poly", self.gates[0], bar_bottom, self.gates[-1] + l, bar_top)
+        bar_y = (bar_top + bar_bottom) / 2
+        gate_x0, gate_x1 = self.gates[0], self.gates[-1] + l
+        if gate_x1 - gate_x0 < 0.33:
+            gate_x0, gate_x1 = (gate_x0 + gate_x1) / 2 - 0.165, (gate_x0 + gate_x1) / 2 + 0.165
+            rect(cell, "poly", gate_x0, bar_bottom, gate_x1, bar_top)
+        cut_row(cell, "licon", gate_x0, gate_x1, bar_y, 0.17, 0.17, 0.08)
+        rect(cell, "npc", gate_x0 - 0.1, bar_bottom - 0.02, gate_x1 + 0.1, bar_top + 0.02)
+        rect(cell, "li", gate_x0, bar_y - 0.085, gate_x1, bar_y + 0.085)
+        cut_row(cell, "mcon", gate_x0, gate_x1, bar_y, 0.17, 0.19, 0.06)
+        rect(cell, "m1", gate_x0, bar_y - 0.145, gate_x1, bar_y + 0.145)
+        self.gate = (gate_x0, gate_x1, bar_y)
+
+        # source and drain columns
+        for column in self.columns:
+            cut_column(cell, "licon", column, self.y0, self.y1, 0.17, 0.17, 0.06)
+            rect(cell, "li", column - 0.085, self.y0 - 0.03, column + 0.085, self.y1 + 0.03)
+            cut_column(cell, "mcon", column, self.y0, self.y1, 0.17, 0.19, 0.06)
+            rect(cell, "m1", column - 0.13, self.y0, column + 0.13, self.y1)
+
+        # source and drain buses
+        self.source_columns = self.columns[0::2]
+        self.drain_columns = self.columns[1::2]
+        if not buses:
+            return
+        self.source_y = self.y0 + bus_inset
+        self.drain_y = self.y1 - bus_inset
+        for column in self.source_columns:
+            box(cell, "via1", column, self.source_y, 0.15, 0.15)
+        for column in self.drain_columns:
+            box(cell, "via1", column, self.drain_y, 0.15, 0.15)
+        rect(cell, "m2", self.source_columns[0] - 0.16, self.source_y - 0.25,
+             self.source_columns[-1] + 0.16, self.source_y + 0.25)
+        rect(cell, "m2", self.drain_columns[0] - 0.16, self.drain_y - 0.25,
+             self.drain_columns[-1] + 0.16, self.drain_y + 0.25)
+        self.source = (self.source_columns[0], self.source_columns[-1], self.source_y)
+        self.drain = (self.drain_columns[0], self.drain_columns[-1], self.drain_y)
+
+
+def tap(cell, kind, x0, y0, x1, y1, metal=True):
+    """Substrate (ptap) or well (ntap) strip with li and, if asked, a metal 1 strip."""
+    rect(cell, "tap", x0, y0, x1, y1)
+    implant = "psdm" if kind == "ptap" else "nsdm"
+    rect(cell, implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if x1 - x0 >= y1 - y0:
+        y = (y0 + y1) / 2
+        cut_row(cell, "licon", x0, x1, y, 0.17, 0.17, 0.12)
+        rect(cell, "li", x0 + 0.04, y - 0.085, x1 - 0.04, y + 0.085)
+        if metal:
+            cut_row(cell, "mcon", x0, x1, y, 0.17, 0.19, 0.12)
+            rect(cell, "m1", x0 + 0.01, y - 0.145, x1 - 0.01, y + 0.145)
+    else:
+        x = (x0 + x1) / 2
+        cut_column(cell, "licon", x, y0, y1, 0.17, 0.17, 0.12)
+        rect(cell, "li", x - 0.085, y0 + 0.04, x + 0.085, y1 - 0.04)
+        if metal:
+            cut_column(cell, "mcon", x, y0, y1, 0.17, 0.19, 0.12)
+            rect(cell, "m1", x - 0.145, y0 + 0.01, x + 0.145, y1 - 0.01)
+
+
+def tap_ring(cell, kind, x0, y0, x1, y1, width=0.34):
+    """Closed tap ring whose outer edge is the given box."""
+    tap(cell, kind, x0, y0, x1, y0 + width)
+    tap(cell, kind, x0, y1 - width, x1, y1)
+    tap(cell, kind, x0, y0 + width, x0 + width, y1 - width)
+    tap(cell, kind, x1 - width, y0 + width, x1, y1 - width)
+
+    # join the corners in li and metal 1
+    for x in (x0 + width / 2, x1 - width / 2):
+        rect(cell, "li", x - 0.085, y0 + 0.1, x + 0.085, y1 - 0.1)
+        rect(cell, "m1", x - 0.145, y0 + 0.1, x + 0.145, y1 - 0.1)
+
+
+class Resistors:
+    """Row of straight res_high_po segments of width 0.35, left body edge at x, bodies from y.
+
+    lengths gives each segment's body length. Heads sit below and above the body, each with
+    its slotted contact, li and a metal 1 pad.
+    """
+
+    W = 0.35
+    PITCH = 0.83
+    HEAD = 2.08
+
+    def __init__(self, cell, x, y, lengths):
+        self.x = [x + self.W / 2 + index * self.PITCH for index in range(len(lengths))]
+        self.bottom, self.top = [], []
+        half = self.W / 2
+        top = y + max(lengths)
+        for xc, length in zip(self.x, lengths):
+            y1 = y + length
+            rect(cell, "polyres", xc - half, y, xc + half, y1)
+            rect(cell, "poly", xc - half, y - self.HEAD, xc + half, y1 + self.HEAD)
+            rect(cell, "licon", xc - 0.095, y - 2.0, xc + 0.095, y)
+            rect(cell, "licon", xc - 0.095, y1, xc + 0.095, y1 + 2.0)
+            rect(cell, "li", xc - half, y - self.HEAD, xc + half, y + 0.08)
+            rect(cell, "li", xc - half, y1 - 0.08, xc + half, y1 + self.HEAD)
+            cut_column(cell, "mcon", xc, y - self.HEAD + 0.095, y - 0.015, 0.17, 0.19, 0)
+            cut_column(cell, "mcon", xc, y1 + 0.015, y1 + self.HEAD - 0.095, 0.17, 0.19, 0)
+            rect(cell, "m1", xc - 0.125, y - self.HEAD + 0.03, xc + 0.125, y + 0.055)
+            rect(cell, "m1", xc - 0.125, y1 - 0.055, xc + 0.125, y1 + self.HEAD - 0.03)
+            self.bottom.append((xc, y - self.HEAD / 2))
+            self.top.append((xc, y1 + self.HEAD / 2))
+            rect(cell, "npc", xc - 0.27, y - self.HEAD - 0.095, xc + 0.27, y1 + self.HEAD + 0.095)
+        x0, x1 = self.x[0] - half, self.x[-1] + half
+        rect(cell, "psdm", x0 - 0.11, y - self.HEAD - 0.11, x1 + 0.11, top + self.HEAD + 0.11)
+        rect(cell, "rpm", x0 - 0.46, y - self.HEAD - 0.2, x1 + 0.46, top + self.HEAD + 0.2)
+        self.x0, self.x1 = x0 - 0.46, x1 + 0.46
+        self.y0, self.y1 = y - self.HEAD - 0.2, top + self.HEAD + 0.2
+
+
+class Mim:
+    """cap_mim_m3_1 of w by l with its lower left capm corner at (x, y).
+
+    The top plate is reached on metal 4 over a via 3 array. The bottom plate, the metal 3
+    under it, extends 1.66 to the right, where vias from below can land on it.
+    """
+
+    def __init__(self, cell, x, y, w, l):
+        rect(cell, "capm", x, y, x + w, y + l)
+        rect(cell, "m3", x - 0.2, y - 0.2, x + w + 1.66, y + l + 0.2)
+        rect(cell, "m4", x + 0.195, y + 0.195, x + w - 0.195, y + l - 0.195)
+        inset = 0.45
+        rows = int((l - 2 * inset - 0.2) // 0.4) + 1
+        for row in range(rows):
+            cut_row(cell, "via3", x + inset - 0.2, x + w - inset + 0.2, y + inset + 0.1 + row * 0.4,
+                    0.2, 0.2, 0.2)
+        self.bottom_x = x + w + 1.2
+        self.x0, self.y0, self.x1, self.y1 = x - 0.2, y - 0.2, x + w + 1.66, y + l + 0.2
