@@ -16,10 +16,7 @@ Xbl sh2 vbl hold vbp iref vdd vss gerstrip_baseline
 Xdac trim3 trim2 trim1 trim0 ith vbnt vbnc vdd vss gerstrip_trimdac
 Xdisc sh2 vth ith out vbp iref vdd vss gerstrip_discriminator
 
-* estimated wire loads
-Cw_in in vss 30f
-Cw_pre pre vss 20f
-Cw_sh1 sh1 vss 20f
+* estimated wire loads of the blocks still schematic
 Cw_sh2 sh2 vss 30f
 Cw_vbl vbl vss 40f
 Cw_ith ith vss 20f
