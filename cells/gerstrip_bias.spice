@@ -29,9 +29,9 @@ XN4 vbl vbl vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 
 * threshold replica
 * The threshold current flows from this copy of vbl, not from vbl, so a code or Ithr change leaves the held baseline alone.
-XP10 vth vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
+XP10 vth vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3
 XN10 vth vth vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-* matched to XP4 and XN4
+* matched to XN4; 30 uA less the threshold current (about 10 uA at code 8) leaves XN10 at XN4's 20 uA, so vth sits at vbl at mid-range
 
 * NMOS cascode gate
 XP5 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

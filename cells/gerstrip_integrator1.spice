@@ -3,17 +3,18 @@
 .subckt gerstrip_integrator1 in out fb hold vbp vpi vcas vbn vdd vss
 
 * two-section input T-network, poles 10 ns and 4 ns
-XRA in n1 vss sky130_fd_pr__res_high_po w=0.35 l=3.05
-XRB n1 n2 vss sky130_fd_pr__res_high_po w=0.35 l=7.08
-XRC n2 hold vss sky130_fd_pr__res_high_po w=0.35 l=7.08
-* 4k, 8k, 8k with 2.5 pF and 1.25 pF solves a1 = 14 ns, a2 = 40 ns2; the 20k total sets the gain with Ri
-XCA vss n1 vss vss sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6
-XCB vss n2 vss vss sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=3
+XRA in n1 vss sky130_fd_pr__res_high_po w=0.35 l=3.05 m=2
+XRB n1 n2 vss sky130_fd_pr__res_high_po w=0.35 l=7.08 m=2
+XRC n2 hold vss sky130_fd_pr__res_high_po w=0.35 l=7.08 m=2
+* 2k, 4k, 4k as pairs of 4k and 8k units: half the first channel's impedance halves their noise current into hold
+XCA vss n1 vss vss sky130_fd_pr__pfet_01v8 w=10.45 l=5 ad=3.03 as=3.03 pd=21.48 ps=21.48 m=12
+XCB vss n2 vss vss sky130_fd_pr__pfet_01v8 w=10.45 l=5 ad=3.03 as=3.03 pd=21.48 ps=21.48 m=6
+* 4.6 pF and 2.3 pF keep a1 = 14 ns and a2 = 40 ns2 at the halved resistance
 * accumulation MOS capacitors: pfet gates over an n-well held at vss, 0.38 pF per 50 um2 at 0.65 V, track the gate oxide against the poly resistors
 * The kit varactor (cap_var_lvt) overflows its cosh term during the operating point and voids the run, so plain pfet gates serve instead.
 
-* feedback Ri 80k, gain 4
-XRI fb hold vss sky130_fd_pr__res_high_po w=0.35 l=79.4
+* feedback Ri 40k, gain 4
+XRI fb hold vss sky130_fd_pr__res_high_po w=0.35 l=39.32
 
 * amplifier, the preamplifier's topology at one seventh of its current
 * devices at the preamplifier's densities and table points (input nfet_01v8_lvt L 0.15 gm/ID 18, load pfet_01v8 L 1 gm/ID 10, sink nfet_01v8 L 1 gm/ID 14)

@@ -5,7 +5,7 @@
 * one-section input T-network, pole 4 ns
 XRA in n1 vss sky130_fd_pr__res_high_po w=0.35 l=4.06
 XRB n1 sum vss sky130_fd_pr__res_high_po w=0.35 l=4.06
-XCA vss n1 vss vss sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
+XCA vss n1 vss vss sky130_fd_pr__pfet_01v8 w=10.45 l=5 ad=3.03 as=3.03 pd=21.48 ps=21.48 m=4
 * 1.5 pF of pfet gate in accumulation on 5k || 5k gives 4 ns
 
 * feedback Ri 112k, gain 11
