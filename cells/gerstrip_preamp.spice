@@ -25,6 +25,8 @@ XCC hz vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * feedback RF 40 k and Cf 250 fF, tau_f 10 ns
 XRF fb in vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 XCF fb in sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
+XCIN in vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 1 pF on the input holds the loop's feedback factor near 0.2 with the strip unbonded (50 deg instead of 38); against the 18 pF sensor it costs about 3 % of ENC
 
 * bias filters
 * Each amplifier filters its own bias gates, because shared bias lines otherwise close a loop from the second integrator's output back into the preamplifier and ring near 13 MHz.
