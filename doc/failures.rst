@@ -74,3 +74,35 @@ The first full mismatch run (30 samples at tt) gave an untrimmed spread of 0.159
 trim step of 0.037 fC, so four samples needed codes outside 0 to 15. The DAC's reference diode was
 narrowed to raise the step to about 0.063 fC, and Ithr was lowered to 4.8 uA to keep the range
 centred.
+
+Flat trim fit passes on another machine
+---------------------------------------
+
+On a fresh clone elsewhere, ``tests/test_trim.py::test_falling_or_flat_threshold_fails`` failed:
+numpy 2.5.5, which ``requirements.txt`` did not pin, fitted a slope of 8.0e-19 fC per code to a flat
+line, and the fit accepted any slope above zero. The fit now refuses a slope under a quarter of the
+designed trim step (0.063 fC per code), and every Python package is pinned to an exact version.
+
+Threshold replica starved by the threshold current
+--------------------------------------------------
+
+Once the threshold resistor hung from ``vth``, a replica of ``vbl``, the 2 fC hit stopped firing the
+discriminator at tt (``xtalk``, schematic: a 92 mV peak, no pulse). The replica's diode took the
+same 20 uA as the ``vbl`` diode, less the 10 uA of threshold current, so ``vth`` sat 33 mV under
+``vbl`` and the threshold rose to about 1.5 fC. The replica's source now gives 30 uA, which leaves
+its diode at the ``vbl`` diode's 20 uA in the middle of the trim range.
+
+Preamplifier unstable with the input open
+-----------------------------------------
+
+With the strip unbonded, the preamplifier's feedback factor rises from Cf over 18 pF to about 0.45,
+and the loop crosses near 1.4 GHz, close to the follower and cascode poles. The first channel read
+36 to 42 deg (``loop``, schematic, every corner). Three attempts are recorded, all from ``loop`` and
+``xtalk`` at tt on the schematic:
+
+1. 100 fF of MIM at the high-impedance node (first channel): 23 to 35 deg.
+2. 200 fF there: 49.8 deg, but crosstalk rose from 8.3 % to 9.2 %, because the lower gain-bandwidth
+   raises the input impedance.
+3. 1 pF of MIM from ``in`` to ``vss``, with 100 fF at the high-impedance node: 55.8 deg at tt,
+   53.7 deg at ss_hot, 55.5 deg at ss_cold and 59.6 deg at ff_cold, crosstalk 8.2 % at tt. It costs
+   about 3 % of ENC (2179 to 2251 e at ss_hot). This is the design now.
