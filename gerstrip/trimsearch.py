@@ -9,6 +9,7 @@ from pathlib import Path
 from gerstrip.trim import TARGET_FC, TrimError, choose_code, ideal_code
 
 MEASURED_CODES = (0, 8, 15)
+DEFAULT_CODE = 8
 LOW_FC = 0.2
 HIGH_FC = 2.4
 STEPS = 7
@@ -127,7 +128,27 @@ def search(codes, vdd, workdir, name):
     return parse_edges(log, codes, vdd)
 
 
+def threshold_at_default_code():
+    """Edge at the mid-range code only, for the threshold at each corner."""
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        workdir = Path(os.environ["SIGNOFF_DIR"])
+        edge = search((DEFAULT_CODE,), vdd, workdir, "threshold")[DEFAULT_CODE]
+    except (KeyError, ValueError, OSError, SearchError) as error:
+        print(f"trimsearch: error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"threshold_fc = {edge:.4f}")
+    return 0
+
+
 def main():
+    if sys.argv[1:] == ["--threshold"]:
+        return threshold_at_default_code()
+    if sys.argv[1:]:
+        print(f"trimsearch: error: unknown arguments {' '.join(sys.argv[1:])}", file=sys.stderr)
+        return 2
+
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         workdir = Path(os.environ["SIGNOFF_DIR"])
@@ -145,7 +166,7 @@ def main():
     print(f"# chosen code {code}, edge {trimmed:.4f} fC")
     print(f"residual_fc = {trimmed - TARGET_FC:.5f}")
     print(f"ideal_code = {ideal_code(codes, thresholds):.3f}")
-    print(f"offset_fc = {edges[8] - TARGET_FC:.5f}")
+    print(f"offset_fc = {edges[DEFAULT_CODE] - TARGET_FC:.5f}")
     return 0
 
 
