@@ -255,3 +255,33 @@ class Mim:
                     0.2, 0.2, 0.2)
         self.bottom_x = x + w + 1.2
         self.x0, self.y0, self.x1, self.y1 = x - 0.2, y - 0.2, x + w + 1.66, y + l + 0.2
+
+
+# series segments, dummies and supply stubs
+
+def join_segments(cell, bank, first, count):
+    """Join count segments from index first in series, first at the top, then alternating.
+
+    Returns the lower head of the first segment and the free head of the last.
+    """
+    for index in range(count - 1):
+        heads = bank.top if index % 2 == 0 else bank.bottom
+        (xa, y), (xb, _) = heads[first + index], heads[first + index + 1]
+        rect(cell, "m1", xa - 0.125, y - 0.17, xb + 0.125, y + 0.17)
+    ends = bank.bottom[first], (bank.top if count % 2 else bank.bottom)[first + count - 1]
+    return ends
+
+
+def tie_dummy(cell, bank, index, layer="m3", offset=0.5):
+    """Strap a dummy segment's heads together, above the lower head's centre by offset."""
+    (x, y_low), (_, y_high) = bank.bottom[index], bank.top[index]
+    via(cell, x, y_low + offset, "m1", layer)
+    via(cell, x, y_high, "m1", layer)
+    wire(cell, layer, [(x, y_low + offset), (x, y_high)])
+
+
+def supply_stubs(cell, mos, columns, rail_y):
+    """Metal 2 from a source bus down to a tap rail at the given source columns."""
+    for column in columns:
+        wire(cell, "m2", [(column, mos.source_y), (column, rail_y)])
+        via(cell, column, rail_y, "m1", "m2")

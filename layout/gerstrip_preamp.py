@@ -5,7 +5,8 @@ import sys
 
 import gdstk
 
-from devices import Mim, Mos, Resistors, label, rect, tap, tap_ring, via, wire
+from devices import (Mim, Mos, Resistors, join_segments, label, rect, supply_stubs, tap,
+                     tap_ring, tie_dummy, via, wire)
 
 CELL = "gerstrip_preamp"
 
@@ -24,6 +25,7 @@ FILTER_N = ("nfet_01v8", 10, 10, 1)
 # MIM sides
 FEEDBACK_CAP = 11.1
 NODE_CAP = 7.0
+INPUT_CAP = 22.0
 
 # res_high_po lengths as series segments
 FEEDBACK_RES = [19.6] * 2
@@ -36,32 +38,6 @@ ROW_N = 4.0
 ROW_P1 = 12.4
 ROW_P2 = 19.8
 RAIL_Y = 1.77
-
-
-def join_segments(cell, bank, first, count, start_at_top=False):
-    """Join count segments from index first in series, alternating top and bottom."""
-    for index in range(count - 1):
-        at_top = (index % 2 == 0) != start_at_top
-        heads = bank.top if at_top else bank.bottom
-        (xa, y), (xb, _) = heads[first + index], heads[first + index + 1]
-        rect(cell, "m1", xa - 0.125, y - 0.15, xb + 0.125, y + 0.15)
-    ends = bank.bottom[first], (bank.top if count % 2 else bank.bottom)[first + count - 1]
-    return ends
-
-
-def tie_dummy(cell, bank, index):
-    """Strap a dummy segment's heads together on metal 3."""
-    (x, y_low), (_, y_high) = bank.bottom[index], bank.top[index]
-    via(cell, x, y_low + 0.5, "m1", "m3")
-    via(cell, x, y_high, "m1", "m3")
-    wire(cell, "m3", [(x, y_low + 0.5), (x, y_high)])
-
-
-def supply_stubs(cell, mos, columns, rail_y):
-    """Metal 2 from a source bus down to a tap rail at the given source columns."""
-    for column in columns:
-        wire(cell, "m2", [(column, mos.source_y), (column, rail_y)])
-        via(cell, column, rail_y, "m1", "m2")
 
 
 def build():
@@ -146,6 +122,13 @@ def build():
     via(cell, in_x, in_y, "m1", "m2")
     via(cell, xm1.gate[0] + 0.3, in_y, "m1", "m2")
     label(cell, "m2", (in_x + xm1.gate[0]) / 2, in_y, "in", 0.3)
+
+    # input capacitor over the filter capacitors, its top plate down to the Cf bottom plate
+    # The bottom plate reaches ground through the feedback dummy strap that its extension overlaps.
+    cin = Mim(cell, cf.x1 - 0.76 - INPUT_CAP, cf.y1 + 1.6, INPUT_CAP, INPUT_CAP)
+    cin_x = cf.x1 - 0.96
+    via(cell, cin_x, cf.y1 - 0.7, "m3", "m4")
+    wire(cell, "m4", [(cin_x, cf.y1 - 0.7), (cin_x, cin.y0 + 0.9)])
 
     # feedback node: RF and Cf top plate
     fb_x, fb_y = rf.x[1], 3.0
