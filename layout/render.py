@@ -18,9 +18,10 @@ def render(gds, png, width):
     view.load_layout(gds, True)
     view.load_layer_props(LAYER_PROPERTIES)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+    box = view.active_cellview().layout().top_cell().dbbox()
     height = max(1, round(width * box.height() / box.width()))
+    view.resize(width, height)
+    view.zoom_box(box.enlarged(box.width() * 0.02, box.height() * 0.02))
     view.save_image(png, width, height)
 
 
