@@ -114,14 +114,14 @@ class Mos:
         self.x0, self.x1 = x, self.gates[-1] + l + self.END
         self.y0, self.y1 = y, y + w
 
-        # diffusion and implants
+        # draw diffusion and implants
         rect(cell, "diff", self.x0, self.y0, self.x1, self.y1)
         implant = "psdm" if kind.startswith("pfet") else "nsdm"
         rect(cell, implant, self.x0 - 0.125, self.y0 - 0.125, self.x1 + 0.125, self.y1 + 0.125)
         if kind.endswith("lvt"):
             rect(cell, "lvtn", self.x0 - 0.18, self.y0 - 0.18, self.x1 + 0.18, self.y1 + 0.18)
 
-        # gate fingers and bar
+        # draw the gate fingers and their bar
         bar_top = self.y0 - self.BAR
         bar_bottom = bar_top - self.BAR_HEIGHT
         for gate in self.gates:
@@ -139,14 +139,14 @@ class Mos:
         rect(cell, "m1", gate_x0, bar_y - 0.145, gate_x1, bar_y + 0.145)
         self.gate = (gate_x0, gate_x1, bar_y)
 
-        # source and drain columns
+        # contact the source and drain columns
         for column in self.columns:
             cut_column(cell, "licon", column, self.y0, self.y1, 0.17, 0.17, 0.06)
             rect(cell, "li", column - 0.085, self.y0 - 0.03, column + 0.085, self.y1 + 0.03)
             cut_column(cell, "mcon", column, self.y0, self.y1, 0.17, 0.19, 0.06)
             rect(cell, "m1", column - 0.13, self.y0, column + 0.13, self.y1)
 
-        # source and drain buses
+        # strap sources and drains to their buses
         self.source_columns = self.columns[0::2]
         self.drain_columns = self.columns[1::2]
         if not buses:

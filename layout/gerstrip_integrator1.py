@@ -42,7 +42,7 @@ def build():
     library = gdstk.Library()
     cell = library.new_cell(CELL)
 
-    # T-network and Ri in one bank: dummy, RA x2, RB x2, RC x2, Ri in two segments, dummy
+    # place the T-network and Ri in one bank: dummy, RA x2, RB x2, RC x2, Ri x2, dummy
     lengths = ([NETWORK_RES_B] + [NETWORK_RES_A] * 2 + [NETWORK_RES_B] * 2 + [NETWORK_RES_C] * 2
                + FEEDBACK_RES + [FEEDBACK_RES[0]])
     bank = Resistors(cell, 0.5, 4.8, lengths)
@@ -59,19 +59,19 @@ def build():
     label(cell, "m1", (bank.x[1] + bank.x[2]) / 2, bank.top[1][1], "in", 0.2)
     label(cell, "m1", bank.x[8], bank.bottom[8][1] + 0.4, "fb", 0.2)
 
-    # amplifier, lower row
+    # place the amplifier, lower row
     xm1 = Mos(cell, 9.6, ROW_N, *INPUT)
     xmc = Mos(cell, xm1.x1 + 1.2, ROW_N, *CASCODE)
     xms = Mos(cell, xmc.x1 + 1.4, ROW_N, *SINK)
     xcc = Mim(cell, 21.0, 3.0, NODE_CAP, NODE_CAP)
 
-    # amplifier, upper row in the n-well
+    # place the amplifier, upper row in the n-well
     xmi = Mos(cell, xm1.x0, ROW_P, *INJECTOR)
     xml = Mos(cell, xmi.x1 + 1.4, ROW_P, *LOAD)
     well_right = xml.x1 + 0.36
     rect(cell, "nwell", xmi.x0 - 0.5, 10.6, well_right, 21.0)
 
-    # follower in its own p-well over deep n-well
+    # isolate the follower in a p-well over deep n-well
     dnw_x0, dnw_y0 = well_right + 0.4, 10.6
     ring_x0 = dnw_x0 + 1.03 + 0.4
     xmf = Mos(cell, ring_x0 + 0.34 + 0.6, 13.3, *FOLLOWER)
@@ -86,7 +86,7 @@ def build():
     tap_ring(cell, "ptap", ring_x0, 12.03, ring_x1, 19.17)
     tap(cell, "ntap", dnw_x0 + 0.5, 20.0, dnw_x1 - 0.4, 20.34)
 
-    # T-network capacitors: pfet gates over an n-well tied to ground
+    # place the T-network capacitors, pfet gates over an n-well tied to ground
     network_caps = [Mos(cell, -33.5, y, *NETWORK_CAP, buses=False) for y in (2.5, 14.8, 27.1)]
     xca, xcb = network_caps[:2], network_caps[2]
     rect(cell, "nwell", -34.0, 2.0, network_caps[0].x1 + 0.5, 38.8)
@@ -98,7 +98,7 @@ def build():
         for column in mos.columns:
             rect(cell, "m1", column - 0.13, mos.y1, column + 0.13, tap_y)
 
-    # bias filter resistors: vpi, vbp, vcas, vbn in two segments each, dummies at the ends
+    # place the bias filter resistors: vpi, vbp, vcas, vbn in two segments each
     filters = Resistors(cell, 10.5, 25.6, [FILTER_RES[0]] + FILTER_RES * 4 + [FILTER_RES[0]])
     outputs, inputs = [], []
     for index in range(4):
@@ -107,14 +107,14 @@ def build():
         inputs.append(source)
     vpif_head, vbpf_head, vcasf_head, vbnf_head = outputs
 
-    # bias filter capacitors
+    # place the bias filter capacitors
     xcfn = Mos(cell, 20.5, 24.0, *FILTER_N, buses=False)
     xcfc = Mos(cell, 32.5, 24.0, *FILTER_C, buses=False)
     xcfi = Mos(cell, 20.5, 37.5, *FILTER_I, buses=False)
     xcfp = Mos(cell, 32.5, 37.5, *FILTER_P, buses=False)
     rect(cell, "nwell", 20.0, 37.0, 43.6, 48.6)
 
-    # substrate and well taps
+    # add substrate and well taps
     tap(cell, "ptap", -0.3, RAIL_Y - 0.17, xcc.x1 + 0.3, RAIL_Y + 0.17)
     tap(cell, "ntap", xmi.x0, 10.9, well_right, 11.24)
     tap(cell, "ntap", 11.5, 18.4, well_right + 1.1, 18.74)
@@ -124,14 +124,14 @@ def build():
         for column in mos.columns:
             rect(cell, "m1", column - 0.13, mos.y1, column + 0.13, tap_y)
 
-    # hold: RC, Ri and the input gates
+    # route hold: RC, Ri and the input gates
     hold_y = xm1.gate[2]
     via(cell, bank.x[7], hold_y, "m1", "m2")
     via(cell, xm1.gate[0] + 0.3, hold_y, "m1", "m2")
     wire(cell, "m2", [(bank.x[7], hold_y), (xm1.gate[0] + 0.3, hold_y)])
     label(cell, "m2", (bank.x[7] + xm1.gate[0]) / 2 + 0.4, hold_y, "hold", 0.3)
 
-    # n1 to XCA and n2 to XCB
+    # route n1 to XCA and n2 to XCB
     n1_x, n1_y = (bank.x[1] + bank.x[2]) / 2, bank.bottom[1][1]
     via(cell, n1_x, n1_y, "m1", "m3")
     wire(cell, "m3", [(n1_x, n1_y), (-2.0, n1_y), (-2.0, xca[0].gate[2])])
@@ -145,7 +145,7 @@ def build():
     wire(cell, "m2", [(-0.5, n2_y), (-0.5, xcb.gate[2]), (-2.0, xcb.gate[2])])
     via(cell, -2.0, xcb.gate[2], "m1", "m2")
 
-    # resistor dummies to ground
+    # ground the resistor dummies
     tie_dummy(cell, bank, 0, layer="m2")
     tie_dummy(cell, bank, len(bank.x) - 1)
     for index in (0, len(bank.x) - 1):
@@ -157,7 +157,7 @@ def build():
     wire(cell, "m2", [(0.0, RAIL_Y), (0.0, top_y), (filters.x[-1], top_y)])
     via(cell, 0.0, RAIL_Y, "m1", "m2")
 
-    # ground: sources, node capacitor, filter capacitor taps
+    # route vss: sources, node capacitor, filter capacitor taps
     supply_stubs(cell, xm1, xm1.source_columns[-1:], RAIL_Y)
     supply_stubs(cell, xms, xms.source_columns, RAIL_Y)
     via(cell, xcc.x1 - 0.46, 3.3, "m2", "m3")
@@ -167,7 +167,7 @@ def build():
     via(cell, filters.x[-1], 34.57, "m1", "m3")
     label(cell, "m1", 4.0, RAIL_Y, "vss", 0.2)
 
-    # d1: input drain, cascode source, injector drain
+    # route d1: input drain, cascode source, injector drain
     d1_x = xm1.x1 + 0.6
     wire(cell, "m2", [(xm1.drain[1], xm1.drain_y), (d1_x, xm1.drain_y), (d1_x, xmc.source_y),
                       (xmc.source[0], xmc.source_y)])
@@ -177,7 +177,7 @@ def build():
     via(cell, riser_d1, xmi.drain_y, "m2", "m3")
     wire(cell, "m3", [(riser_d1, xm1.drain_y), (riser_d1, xmi.drain_y)])
 
-    # hz: cascode drain, load drains, follower gate, node capacitor
+    # route hz: cascode drain, load drains, follower gate, node capacitor
     riser_hz = xms.x0 - 0.68
     wire(cell, "m2", [(xmc.drain[1], xmc.drain_y), (riser_hz, xmc.drain_y)])
     via(cell, riser_hz, xmc.drain_y, "m2", "m3")
@@ -191,7 +191,7 @@ def build():
     via(cell, hz_cap_x, xmf.gate[2], "m1", "m4")
     wire(cell, "m4", [(hz_cap_x, xmf.gate[2]), (hz_cap_x, xcc.y1 - 1.0)])
 
-    # out: sink drain, follower source and body
+    # route out: sink drain, follower source and body
     riser_out = dnw_x0 + 0.71
     wire(cell, "m2", [(xms.drain[0], xms.drain_y), (riser_out, xms.drain_y)])
     via(cell, riser_out, xms.drain_y, "m2", "m3")
@@ -201,7 +201,7 @@ def build():
     via(cell, ring_x0 + 0.17, xmf.source_y, "m1", "m2")
     label(cell, "m2", (xms.drain[0] + riser_out) / 2, xms.drain_y, "out", 0.3)
 
-    # supply: injector and load sources, follower drain, well taps
+    # route vdd: injector and load sources, follower drain, well taps
     supply_stubs(cell, xmi, xmi.source_columns, 11.07)
     supply_stubs(cell, xml, xml.source_columns[:-1], 11.07)
     for column in (xmf.drain_columns[0], xmf.drain_columns[-1]):
@@ -219,7 +219,7 @@ def build():
     rect(cell, "m1", caps_x - 0.16, 47.925, 20.5, 48.215)
     label(cell, "m1", xmi.x0 + 0.8, 11.07, "vdd", 0.2)
 
-    # bias outputs down to the amplifier gates through a metal 2 channel
+    # drop the filter outputs to the gates through a metal 2 channel
     vpif_x, vbpf_x, vcasf_x, vbnf_x = xmi.gate[0] + 0.41, 15.7, xmc.x0 - 0.55, vbnf_head[0]
     for (head_x, head_y), line_y, gate_x, gate_y in (
             (vpif_head, 21.5, vpif_x, xmi.gate[2]),
@@ -235,7 +235,7 @@ def build():
         via(cell, gate_x, gate_y, "m1", "m3")
     rect(cell, "m1", vcasf_x - 0.16, xmc.gate[2] - 0.145, xmc.gate[0] + 0.05, xmc.gate[2] + 0.145)
 
-    # bias lines to the filter capacitors
+    # run the filter outputs to their capacitors
     wire(cell, "m2", [(vbnf_head[0], 23.0), (21.0, 23.0), (21.0, xcfn.gate[2])])
     via(cell, 21.0, xcfn.gate[2], "m1", "m2")
     wire(cell, "m2", [(vcasf_head[0], 22.5), (33.0, 22.5), (33.0, xcfc.gate[2])])
@@ -249,7 +249,7 @@ def build():
     wire(cell, "m2", [(vbpf_head[0], 36.4), (33.0, 36.4), (33.0, xcfp.gate[2])])
     via(cell, 33.0, xcfp.gate[2], "m1", "m2")
 
-    # bias inputs
+    # label the bias inputs
     for (x, y), name in zip(inputs, ("vpi", "vbp", "vcas", "vbn")):
         label(cell, "m1", x, y, name, 0.2)
 

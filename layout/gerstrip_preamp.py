@@ -44,24 +44,24 @@ def build():
     library = gdstk.Library()
     cell = library.new_cell(CELL)
 
-    # feedback network beside the input device
+    # place the feedback network beside the input device
     cf = Mim(cell, 2.5, 3.0, FEEDBACK_CAP, FEEDBACK_CAP)
     rf = Resistors(cell, 16.0, 4.8, [FEEDBACK_RES[0]] + FEEDBACK_RES + [FEEDBACK_RES[0]])
 
-    # amplifier, lower row
+    # place the amplifier, lower row
     xm1 = Mos(cell, 20.0, ROW_N, *INPUT)
     xmc = Mos(cell, xm1.x1 + 1.2, ROW_N, *CASCODE)
     xms = Mos(cell, xmc.x1 + 1.4, ROW_N, *SINK)
     xcc = Mim(cell, 58.5, 3.0, NODE_CAP, NODE_CAP)
 
-    # amplifier, upper rows in the n-well
+    # place the amplifier, upper rows in the n-well
     xmi = Mos(cell, 20.0, ROW_P1, *INJECTOR)
     xml_low = Mos(cell, xmi.x1 + 1.4, ROW_P1, *LOAD)
     xml_high = Mos(cell, xml_low.x0, ROW_P2, *LOAD)
     well_right = xml_low.x1 + 0.36
     rect(cell, "nwell", xmi.x0 - 0.5, 10.6, well_right, 25.2)
 
-    # follower in its own p-well over deep n-well
+    # isolate the follower in a p-well over deep n-well
     dnw_x0, dnw_y0 = well_right + 0.4, 10.6
     ring_x0 = dnw_x0 + 1.03 + 0.4
     xmf = Mos(cell, ring_x0 + 0.34 + 0.6, 13.3, *FOLLOWER)
@@ -76,7 +76,7 @@ def build():
     tap_ring(cell, "ptap", ring_x0, 12.03, ring_x1, 19.17)
     tap(cell, "ntap", dnw_x0 + 0.5, 20.0, dnw_x1 - 0.4, 20.34)
 
-    # bias filter resistors
+    # place the bias filter resistors
     bank = Resistors(cell, 20.0, 29.8, [FILTER_RES_C[0]] + FILTER_RES_I + FILTER_RES_P
                      + FILTER_RES_C + FILTER_RES_N + [FILTER_RES_C[0]])
     vpif_head, vpi_head = join_segments(cell, bank, 1, len(FILTER_RES_I))
@@ -85,7 +85,7 @@ def build():
     vcasf_head, vcas_head = join_segments(cell, bank, first, len(FILTER_RES_C))
     vbnf_head, vbn_head = join_segments(cell, bank, first + len(FILTER_RES_C), len(FILTER_RES_N))
 
-    # bias filter capacitors
+    # place the bias filter capacitors
     xcfc = Mos(cell, 2.0, 28.8, *FILTER_C, buses=False)
     xcfn = Mos(cell, 2.0, 41.8, *FILTER_N, buses=False)
     xcfp = Mos(cell, 48.5, 28.4, *FILTER_P, buses=False)
@@ -94,7 +94,7 @@ def build():
             Mos(cell, 70.5, 50.4, *FILTER_I, buses=False)]
     rect(cell, "nwell", 47.2, 28.0, 92.4, 66.6)
 
-    # substrate and well taps
+    # add substrate and well taps
     tap(cell, "ptap", 0.25, RAIL_Y - 0.17, xcc.x1 + 0.3, RAIL_Y + 0.17)
     tap(cell, "ntap", xmi.x0, 10.9, xml_low.x1 - 0.05, 11.24)
     tap(cell, "ntap", xmi.x0, 18.4, well_right + 1.1, 18.74)
@@ -108,13 +108,13 @@ def build():
         rect(cell, "li", x + 0.085, 28.44, x + 0.255, 66.1)
         rect(cell, "m1", x + 0.025, 28.41, x + 0.315, 66.13)
 
-    # capacitor plates to their taps
+    # tie the capacitor plates to their taps
     for mos, tap_y in ((xcfc, 39.47), (xcfn, 52.47), (xcfp, 48.97), (xcfi[0], 48.97),
                        (xcfi[1], 65.97), (xcfi[2], 65.97)):
         for column in mos.columns:
             rect(cell, "m1", column - 0.13, mos.y1, column + 0.13, tap_y)
 
-    # input: Cf bottom plate, RF and the input gates
+    # route in: Cf bottom plate, RF and the input gates
     in_y = xm1.gate[2]
     in_x = rf.x[2]
     wire(cell, "m2", [(cf.bottom_x, in_y), (xm1.gate[0] + 0.3, in_y)])
@@ -123,14 +123,14 @@ def build():
     via(cell, xm1.gate[0] + 0.3, in_y, "m1", "m2")
     label(cell, "m2", (in_x + xm1.gate[0]) / 2, in_y, "in", 0.3)
 
-    # input capacitor over the filter capacitors, its top plate down to the Cf bottom plate
+    # place the input capacitor over the filter capacitors, top plate down to Cf
     # The bottom plate reaches ground through the feedback dummy strap that its extension overlaps.
     cin = Mim(cell, cf.x1 - 0.76 - INPUT_CAP, cf.y1 + 1.6, INPUT_CAP, INPUT_CAP)
     cin_x = cf.x1 - 0.96
     via(cell, cin_x, cf.y1 - 0.7, "m3", "m4")
     wire(cell, "m4", [(cin_x, cf.y1 - 0.7), (cin_x, cin.y0 + 0.9)])
 
-    # feedback node: RF and Cf top plate
+    # route fb: RF and the Cf top plate
     fb_x, fb_y = rf.x[1], 3.0
     via(cell, fb_x, fb_y, "m1", "m4")
     wire(cell, "m4", [(fb_x, fb_y), (cf.x1 - 1.16, fb_y), (cf.x1 - 1.16, fb_y + 1.5),
@@ -138,12 +138,12 @@ def build():
     rect(cell, "m1", rf.x[1] - 0.125, rf.top[1][1] - 0.15, rf.x[2] + 0.125, rf.top[1][1] + 0.15)
     label(cell, "m1", fb_x, 4.1, "fb", 0.2)
 
-    # feedback dummies to ground
+    # ground the feedback dummies
     for index in (0, 3):
         tie_dummy(cell, rf, index)
         rect(cell, "m1", rf.x[index] - 0.125, RAIL_Y, rf.x[index] + 0.125, rf.bottom[index][1])
 
-    # ground: sources, node capacitor, rail up the left edge
+    # route vss: sources, node capacitor, rail up the left edge
     supply_stubs(cell, xm1, xm1.source_columns[4::4], RAIL_Y)
     supply_stubs(cell, xms, [xms.source_columns[0], xms.source_columns[-1]], RAIL_Y)
     via(cell, xcc.x1 - 0.46, 3.3, "m2", "m3")
@@ -156,13 +156,13 @@ def build():
         via(cell, 0.4, tap_y, "m1", "m2")
     label(cell, "m1", 6.0, RAIL_Y, "vss", 0.2)
 
-    # bias filter dummies to ground
+    # ground the bias filter dummies
     for index in (0, len(bank.x) - 1):
         tie_dummy(cell, bank, index)
     top_y = bank.top[0][1]
     wire(cell, "m2", [(0.4, 55.5), (0.4, top_y), (bank.x[-1], top_y)])
 
-    # d1: input drain, cascode source, injector drain
+    # route d1: input drain, cascode source, injector drain
     d1_x = xm1.x1 + 0.6
     wire(cell, "m2", [(xm1.drain[1], xm1.drain_y), (d1_x, xm1.drain_y), (d1_x, xmc.source_y),
                       (xmc.source[0], xmc.source_y)])
@@ -171,7 +171,7 @@ def build():
     via(cell, riser_d1, xmi.drain_y, "m2", "m3")
     wire(cell, "m3", [(riser_d1, xm1.drain_y), (riser_d1, xmi.drain_y)])
 
-    # hz: cascode drain, load drains, follower gate, node capacitor
+    # route hz: cascode drain, load drains, follower gate, node capacitor
     riser_hz = xmc.drain[0] + 0.65
     for y in (xmc.drain_y, xml_low.drain_y, xml_high.drain_y):
         via(cell, riser_hz, y, "m2", "m3")
@@ -184,7 +184,7 @@ def build():
     via(cell, hz_cap_x, xmf.gate[2], "m1", "m4")
     wire(cell, "m4", [(hz_cap_x, xmf.gate[2]), (hz_cap_x, xcc.y1 - 1.0)])
 
-    # out: follower source and body, sink drain
+    # route out: follower source and body, sink drain
     riser_out = xmf.source[0] + 1.0
     via(cell, riser_out, xms.drain_y, "m2", "m3")
     via(cell, riser_out, xmf.source_y, "m2", "m3")
@@ -193,7 +193,7 @@ def build():
     via(cell, ring_x0 + 0.17, xmf.source_y, "m1", "m2")
     label(cell, "m2", (xms.drain[0] + riser_out) / 2, xms.drain_y, "out", 0.3)
 
-    # supply: load and injector sources, follower drain, well taps
+    # route vdd: load and injector sources, follower drain, well taps
     supply_stubs(cell, xmi, xmi.source_columns[0::2], 11.07)
     supply_stubs(cell, xml_low, xml_low.source_columns[0::3], 11.07)
     supply_stubs(cell, xml_high, xml_high.source_columns[0::3], 18.57)
@@ -207,7 +207,7 @@ def build():
     wire(cell, "m3", [(vdd_x, 11.07), (vdd_x, 48.97)])
     label(cell, "m1", xmi.x0 + 0.8, 11.07, "vdd", 0.2)
 
-    # bias risers from the filter outputs to the gates
+    # drop the filter outputs to the gates
     for (x, y), gates in ((vpif_head, [xmi]), (vbpf_head, [xml_low, xml_high])):
         via(cell, x, y, "m1", "m3")
         for mos in gates:
@@ -227,7 +227,7 @@ def build():
     wire(cell, "m3", [(cascode_x, jog_y), (cascode_x, xmc.gate[2])])
     via(cell, cascode_x, xmc.gate[2], "m1", "m3")
 
-    # bias lines to the filter capacitors
+    # run the filter outputs to their capacitors
     via(cell, vpif_head[0], 25.8, "m2", "m3")
     wire(cell, "m2", [(vpif_head[0], 25.8), (90.5, 25.8), (90.5, xcfi[2].gate[2])])
     for mos in (xcfi[0], xcfi[2]):
@@ -247,7 +247,7 @@ def build():
                       (2.6, xcfn.gate[2])])
     via(cell, 2.6, xcfn.gate[2], "m1", "m2")
 
-    # bias inputs
+    # label the bias inputs
     for (x, y), name in ((vpi_head, "vpi"), (vbp_head, "vbp"), (vcas_head, "vcas"),
                          (vbn_head, "vbn")):
         label(cell, "m1", x, y, name, 0.2)

@@ -31,7 +31,7 @@ def main():
     parser.add_argument("--width", type=int, default=600)
     args = parser.parse_args()
 
-    # draw each layout
+    # render each layout
     for pair in args.pairs:
         gds, png = pair.split(":")
         print(f"render {gds} -> {png}")

@@ -72,7 +72,9 @@ prints at its end.
 
 ```
 make run      # simulate the three-strip channel at tt, print crosstalk, peaking time and pulse counts
-make check    # install the Python packages in .venv, run the tests, run signoff on every configuration
+make check    # draw the layouts, install the Python packages in .venv, run the tests, run signoff on every configuration
+make layout   # draw the preamplifier and first integrator into build/gds with gdstk
+make pictures # render both layouts to doc/ with the klayout module
 ```
 
 `make tables` regenerates the gm/ID and inverter delay tables in `tables/` with `tools/gmid.py`.
