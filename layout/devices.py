@@ -8,17 +8,17 @@ LAYERS = {
     "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "rpm": (86, 20),
     "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44),
     "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44),
-    "m4": (71, 20), "capm": (89, 44), "boundary": (235, 4),
+    "m4": (71, 20), "capm": (89, 44),
 }
 PIN = {"li": (67, 16), "m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16)}
 LABEL = {"li": (67, 5), "m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 
-# cut size, spacing, lower and upper landing pads
+# cut, its size, lower and upper landing pads
 CUTS = {
-    ("li", "m1"): ("mcon", 0.17, 0.19, (0.17, 0.33), (0.29, 0.29)),
-    ("m1", "m2"): ("via1", 0.15, 0.17, (0.32, 0.32), (0.32, 0.32)),
-    ("m2", "m3"): ("via2", 0.20, 0.20, (0.37, 0.37), (0.5, 0.5)),
-    ("m3", "m4"): ("via3", 0.20, 0.20, (0.5, 0.5), (0.5, 0.5)),
+    ("li", "m1"): ("mcon", 0.17, (0.17, 0.33), (0.29, 0.29)),
+    ("m1", "m2"): ("via1", 0.15, (0.32, 0.32), (0.32, 0.32)),
+    ("m2", "m3"): ("via2", 0.20, (0.37, 0.37), (0.5, 0.5)),
+    ("m3", "m4"): ("via3", 0.20, (0.5, 0.5), (0.5, 0.5)),
 }
 STACK = ["li", "m1", "m2", "m3", "m4"]
 WIRE = {"li": 0.17, "m1": 0.3, "m2": 0.3, "m3": 0.4, "m4": 0.4}
@@ -65,7 +65,7 @@ def via(cell, x, y, bottom, top):
     low = STACK.index(bottom)
     for index in range(low, STACK.index(top)):
         lower, upper = STACK[index], STACK[index + 1]
-        name, size, _, lower_pad, upper_pad = CUTS[(lower, upper)]
+        name, size, lower_pad, upper_pad = CUTS[(lower, upper)]
         box(cell, name, x, y, size, size)
         box(cell, lower, x, y, *lower_pad)
         box(cell, upper, x, y, *upper_pad)
@@ -165,8 +165,8 @@ class Mos:
         self.drain = (self.drain_columns[0], self.drain_columns[-1], self.drain_y)
 
 
-def tap(cell, kind, x0, y0, x1, y1, metal=True):
-    """Substrate (ptap) or well (ntap) strip with li and, if asked, a metal 1 strip."""
+def tap(cell, kind, x0, y0, x1, y1):
+    """Substrate (ptap) or well (ntap) strip with li and metal 1 along it."""
     rect(cell, "tap", x0, y0, x1, y1)
     implant = "psdm" if kind == "ptap" else "nsdm"
     rect(cell, implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
@@ -174,16 +174,14 @@ def tap(cell, kind, x0, y0, x1, y1, metal=True):
         y = (y0 + y1) / 2
         cut_row(cell, "licon", x0, x1, y, 0.17, 0.17, 0.12)
         rect(cell, "li", x0 + 0.04, y - 0.085, x1 - 0.04, y + 0.085)
-        if metal:
-            cut_row(cell, "mcon", x0, x1, y, 0.17, 0.19, 0.12)
-            rect(cell, "m1", x0 + 0.01, y - 0.145, x1 - 0.01, y + 0.145)
+        cut_row(cell, "mcon", x0, x1, y, 0.17, 0.19, 0.12)
+        rect(cell, "m1", x0 + 0.01, y - 0.145, x1 - 0.01, y + 0.145)
     else:
         x = (x0 + x1) / 2
         cut_column(cell, "licon", x, y0, y1, 0.17, 0.17, 0.12)
         rect(cell, "li", x - 0.085, y0 + 0.04, x + 0.085, y1 - 0.04)
-        if metal:
-            cut_column(cell, "mcon", x, y0, y1, 0.17, 0.19, 0.12)
-            rect(cell, "m1", x - 0.145, y0 + 0.01, x + 0.145, y1 - 0.01)
+        cut_column(cell, "mcon", x, y0, y1, 0.17, 0.19, 0.12)
+        rect(cell, "m1", x - 0.145, y0 + 0.01, x + 0.145, y1 - 0.01)
 
 
 def tap_ring(cell, kind, x0, y0, x1, y1, width=0.34):
