@@ -1,4 +1,4 @@
-gerstrip loop gains, Tian probes at each fb
+gerstrip loop gains, Tian probes at each fb and at the baseline holder's input
 .include benches/probe.spice
 
 * supply and references
@@ -16,17 +16,18 @@ Rcal cal 0 50
 Cdet in 0 18p
 
 * channel built from its blocks, each feedback loop opened by a probe
-Xbias ithr cal in ith vbp vpi vcas iref vbnt vbnc vbl vth vdd 0 gerstrip_bias
-Xpre in pre pre_fb vbp vpi vcas iref vdd 0 gerstrip_preamp
-Xint1 pre sh1 sh1_fb hold vbp vpi vcas iref vdd 0 gerstrip_integrator1
-Xint2 sh1 sh2 sh2_fb vbp vpi vcas iref vdd 0 gerstrip_integrator2
-Xbl sh2 vbl hold vbp iref vdd 0 gerstrip_baseline
+Xbias iref ithr cal in ith vbp vpi vcas vbn vbnt vbnc vbl vth vdd 0 gerstrip_bias
+Xpre in pre pre_fb vbp vpi vcas vbn vdd 0 gerstrip_preamp
+Xint1 pre sh1 sh1_fb hold vbp vpi vcas vbn vdd 0 gerstrip_integrator1
+Xint2 sh1 sh2 sh2_fb vbp vpi vcas vbn vdd 0 gerstrip_integrator2
+Xbl sense vbl hold vbp vbn vdd 0 gerstrip_baseline
 Xdac t3 t2 t1 t0 ith vbnt vbnc vdd 0 gerstrip_trimdac
-Xdisc sh2 vth ith out vbp iref vdd 0 gerstrip_discriminator
+Xdisc sh2 vth ith out vbp vbn vdd 0 gerstrip_discriminator
 Cl out 0 20f
 Xp_pre pre pre_fb tian_probe
 Xp_int1 sh1 sh1_fb tian_probe
 Xp_int2 sh2 sh2_fb tian_probe
+Xp_bl sh2 sense tian_probe
 
 * estimated wire loads, as in the channel
 Cw_in in 0 30f
@@ -43,28 +44,30 @@ set num_threads=1
 op
 
 * Middlebrook double injection at each probe: voltage first, then current
-set probes = ( xp_pre xp_int1 xp_int2 xp_pre )
-set drivers = ( pre sh1 sh2 pre )
-set loads = ( pre_fb sh1_fb sh2_fb pre_fb )
-set figures = ( preamp_pm_deg integrator1_pm_deg integrator2_pm_deg preamp_open_pm_deg )
-foreach k 1 2 3 4
+set probes = ( xp_pre xp_int1 xp_int2 xp_bl xp_pre )
+set drivers = ( pre sh1 sh2 sh2 pre )
+set loads = ( pre_fb sh1_fb sh2_fb sense pre_fb )
+set figures = ( preamp_pm_deg integrator1_pm_deg integrator2_pm_deg baseline_pm_deg preamp_open_pm_deg )
+set starts = ( 1e3 1e3 1e3 1 1e3 )
+foreach k 1 2 3 4 5
   set probe = $probes[$k]
   set driver = $drivers[$k]
   set load = $loads[$k]
   set figure = $figures[$k]
+  set start = $starts[$k]
   * open the input for the last case, an unbonded strip
-  if $k = 4
+  if $k = 5
     alter cdet = 1e-15
   end
   alter @v.{$probe}.vprobe[acmag] = 1
   alter @i.{$probe}.iprobe[acmag] = 0
-  ac dec 40 1e3 1e11
+  ac dec 40 $start 1e11
   let tv = -v($driver)/v($load)
   let beta = v(in)/v($load)
   set voltage_plot = $curplot
   alter @v.{$probe}.vprobe[acmag] = 0
   alter @i.{$probe}.iprobe[acmag] = 1
-  ac dec 40 1e3 1e11
+  ac dec 40 $start 1e11
   let ix = i(v.{$probe}.vprobe)
   let ti = -ix/(1 + ix)
   let t = ({$voltage_plot}.tv*ti - 1)/(2 + {$voltage_plot}.tv + ti)
@@ -84,6 +87,12 @@ foreach k 1 2 3 4
     meas ac preamp_unity_hz when kvec=1 fall=last
     let preamp_gbw_ghz = preamp_unity_hz/1e9
     echo "preamp_gbw_ghz = $&preamp_gbw_ghz"
+  end
+  if $k = 4
+    * DC loop gain of the holder, and its gain margin at the crossing of -180 deg
+    meas ac baseline_dc_gain find tmag at=$start
+    let baseline_dc_db = 20*log10(baseline_dc_gain)
+    echo "# baseline loop gain $&baseline_dc_db dB at $start Hz"
   end
   alter @i.{$probe}.iprobe[acmag] = 0
 end

@@ -2,40 +2,70 @@
 
 .subckt gerstrip_baseline sense vbl hold vbp vbn vdd vss
 
+* input filter
+XRS sense sf vss sky130_fd_pr__res_high_po w=0.35 l=99.4
+XCS vss sf vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 100k with 0.85 pF, a pole near 2 MHz: hides the pair's gate capacitance from the second integrator's loop,
+* which lost 7 deg of margin with the pairs on sh2 directly
+
 * tail
-XMT tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 55 nA at tt, ss and ff, a long narrow copy of the vbp diode; the W 0.42 bin at this L fails the BSIM4 parameter check at ss, so keep W at 0.5
+XMT1 tail vbn t1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=18 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMT2 t1 vbn t2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=18 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMT3 t2 vbn t3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=18 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMT4 t3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=18 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 0.5 x 72 um in four series units against the 5/1 vbn diode: about 14 nA, which sets the loop time constant near 8 us
 
 * input pair
-XMA da sense tail tail sky130_fd_pr__pfet_01v8_lvt w=26 l=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-XMB db vbl tail tail sky130_fd_pr__pfet_01v8_lvt w=26 l=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-* 26 um2 each for about 2.1 mV of Vt spread; 27 nA at L 1, gm/ID 24 table point (VGS 0.21 V), and the bulk on the tail, leave the tail 0.17 V of headroom at ss, 1.62 V, -40 C
+XMA xa sf tail vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMB xb vbl tail vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 40 um2 of nfet_01v8 each, about 0.75 mV of offset; deep weak inversion (gm/ID near 27, below the L 4 gm/ID 24 table point)
 
-* sense side, divided sink
-XNDA da da vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=25
-XNOA vc da vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 25 copies against one, so the ratio holds at every corner; 1.1 nA, deeper than the L 4, gm/ID 25 table point, and L 8 because the output resistance here sets the DC loop gain
+* cascodes
+XKA da vbl xa vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XKB vc vbl xb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The pair's drain-induced barrier lowering alone gave 4.7 mV of offset per volt between vc and da. An lvt
+* cascode on vbl holds both drains 0.13 V over the tail and cuts that to 0.3 mV per volt.
 
-* reference side, mirrored and divided source
-XNDB db db vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=25
-* same as XNDA so both pair drains sit at the same voltage
-XNMB pb db vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=25
-* 1:1 copy of XNDB, 27 nA
-XPDB pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=25
-XPOB vc pb vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 25:1 like the sink side; 1.1 nA is below the lowest L 4 table point (gm/ID 17), so the ratio was checked in simulation
+* mirror load, no current division
+XPA1 ma da vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPA2 da da ma vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPB1 mb da vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPB2 vc da mb vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1 x 40 um per side in two series units: moderate inversion at 7 nA halves the mirror's offset against the pair's
 
 * integrating capacitor
-XCI vdd vc sky130_fd_pr__cap_mim_m3_1 w=40.6 l=40.6
-* 3.3 pF of MIM, referred to vdd like XMV. A MOS varactor here stalled the operating point, because vc is fed by nanoamperes and swings far during the solve.
-* The pair's gm divided by 25 (about 26 nS) integrates on this capacitor and XMV converts vc at about 7.7 uS, so with 560 kOhm from hold to sense the loop crosses unity near 5 kHz.
+XCI vss vc vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4
+* 1600 um2 of lvt gate, about 13 pF in inversion at vc near 0.8 V; referred to vss like the converter
 
-* correction current
-XRV vdd vs vss sky130_fd_pr__res_high_po w=0.35 l=99.5
-* 100k degeneration, most of the converter's 1/gm, so the loop gain varies little with the correction current
-XMV hold vc vs vs sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 3.7 uA quiescent, L 1, gm/ID 9 table point (1.0 uA/um), adds about 30k to the degeneration; lvt keeps vc above 0.2 V at ss, -40 C
-XMS hold vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 3.7 uA fixed sink, the vbn diode's L 1, gm/ID 14 table point; it sets the largest current pulled out of hold
+* correction sink
+XMN hold vc sn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRN sn vss vss sky130_fd_pr__res_high_po w=0.35 l=99.4
+* 100k, five times the device's 1/gm, so the sink's noise current is near that of 100k; 4.5 uA still fits under hold at ss, 105 C
+
+* fixed correction source
+XRP vdd sp vss sky130_fd_pr__res_high_po w=0.35 l=239.4
+XMP hold vpf sp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 2.3 uA through 240k; the sink swings about it, so the holder corrects -2.2 to +2.3 uA
+
+* source bias, a replica of the source
+XNR vpr vbn vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XRR vdd sr vss sky130_fd_pr__res_high_po w=0.35 l=239.4
+XPR vpr vpr sr vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRF vpr vpf vss sky130_fd_pr__res_high_po w=0.35 l=499.4
+XCF vdd vpf vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6
+* 500k with 5 pF of gate, a pole near 60 kHz, keeps the replica's noise off hold
+
+* power-up boost
+* A separate pair pushes vc up only while sense is more than about 40 mV above vbl. At power-up vc starts
+* at vss, so sense sits high until the sink catches up; hits only move sense down and never trip it.
+XBT btail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBA vss sf btail btail sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBB nb vbl btail btail sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBN nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBC bx nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBR bx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=2 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XBD bx bx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBO vc bx vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 2 uA tail; the 1.4 uA reference against the vbl side's copy sets the trip point at 70 % of the tail
 
 .ends gerstrip_baseline

@@ -3,18 +3,17 @@
 .subckt gerstrip_channel in cal out trim3 trim2 trim1 trim0 iref ithr vdd vss
 
 * bias and calibration
-* The iref pin is the sink reference gate, vbn inside the blocks.
-Xbias ithr cal in ith vbp vpi vcas iref vbnt vbnc vbl vth vdd vss gerstrip_bias
+Xbias iref ithr cal in ith vbp vpi vcas vbn vbnt vbnc vbl vth vdd vss gerstrip_bias
 
 * shaper
-Xpre in pre pre vbp vpi vcas iref vdd vss gerstrip_preamp
-Xint1 pre sh1 sh1 hold vbp vpi vcas iref vdd vss gerstrip_integrator1
-Xint2 sh1 sh2 sh2 vbp vpi vcas iref vdd vss gerstrip_integrator2
-Xbl sh2 vbl hold vbp iref vdd vss gerstrip_baseline
+Xpre in pre pre vbp vpi vcas vbn vdd vss gerstrip_preamp
+Xint1 pre sh1 sh1 hold vbp vpi vcas vbn vdd vss gerstrip_integrator1
+Xint2 sh1 sh2 sh2 vbp vpi vcas vbn vdd vss gerstrip_integrator2
+Xbl sh2 vbl hold vbp vbn vdd vss gerstrip_baseline
 
 * threshold and discriminator
 Xdac trim3 trim2 trim1 trim0 ith vbnt vbnc vdd vss gerstrip_trimdac
-Xdisc sh2 vth ith out vbp iref vdd vss gerstrip_discriminator
+Xdisc sh2 vth ith out vbp vbn vdd vss gerstrip_discriminator
 
 * estimated wire loads
 Cw_in in vss 30f

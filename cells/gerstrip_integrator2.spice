@@ -14,7 +14,7 @@ XRI fb sum vss sky130_fd_pr__res_high_po w=0.35 l=111.6
 * amplifier
 * devices at the preamplifier's densities and table points (input nfet_01v8_lvt L 0.15 gm/ID 18, load pfet_01v8 L 1 gm/ID 10, sink nfet_01v8 L 1 gm/ID 14)
 XM1 d1 sum vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4
-XMI d1 vpif vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=0.5 ad=1.68 as=1.68 pd=12.18 ps=12.18
+XMI d1 vpif vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.8 l=1 ad=1.68 as=1.68 pd=12.18 ps=12.18
 XMC hz vcasf d1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XML hz vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4
 XMF vdd hz out out sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4

@@ -5,8 +5,8 @@
 * input pair of current paths
 XM1 d1 in vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=32
 * 160 um lvt at 825 uA: gm/ID 18 (5.2 uA/um, nfet_01v8_lvt L 0.15 gm/ID 18 table point at 5.96 uA/um), gm 15 mS for GBW, Vgs 0.65 V keeps the follower chain under 1.25 V
-XMI d1 vpif vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10
-* injector 10 x 70 uA (14 uA/um, past the pfet_01v8 L 0.5 gm/ID 5 table point at 9.4 uA/um, for a low gm): carries most of the input current so the cascode branch stays light and fast
+XMI d1 vpif vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10
+* injector 10 x 70 uA (14 uA/um, pfet_01v8_lvt L 1 gm/ID 3 table point, for a low gm): carries most of the input current so the cascode branch stays light and fast; L 1 adds gate area but no drain capacitance at d1
 
 * cascode and load
 XMC hz vcasf d1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4
