@@ -29,12 +29,15 @@ meas tran base find v(x1.sh2) at=49n
 meas tran bottom min v(x1.sh2) from=50n to=150n
 let volts_per_electron = (base - bottom)/12483
 
-* output noise, 1 kHz to 10 GHz
-noise v(x1.sh2) Ihit dec 20 1k 10g
+* output noise, 1 kHz to 10 GHz, with every device's share
+noise v(x1.sh2) Ihit dec 20 1k 10g 1
 setplot noise2
 let enc_e = onoise_total/tran1.volts_per_electron
 echo "enc_e = $&enc_e"
 let noise_uv = onoise_total*1e6
 echo "# output noise $&noise_uv uV rms"
+
+* keep the summary for the share ranking
+print all > noise_summary.txt
 .endc
 .end
