@@ -10,10 +10,8 @@ XCS vss sf vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 
 
 * tail
 XMT1 tail vbn t1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=18 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMT2 t1 vbn t2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=18 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMT3 t2 vbn t3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=18 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMT4 t3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=18 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 0.5 x 72 um in four series units against the 5/1 vbn diode: about 14 nA, which sets the loop time constant near 8 us
+XMT2 t1 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=18 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 0.5 x 36 um in two series units against the 5/1 vbn diode: about 30 nA, which sets the loop time constant near 5 us
 
 * input pair
 XMA xa sf tail vss sky130_fd_pr__nfet_01v8 w=5 l=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -58,14 +56,16 @@ XCF vdd vpf vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=
 * power-up boost
 * A separate pair pushes vc up only while sense is more than about 40 mV above vbl. At power-up vc starts
 * at vss, so sense sits high until the sink catches up; hits only move sense down and never trip it.
-XBT btail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBA vss sf btail btail sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XBB nb vbl btail btail sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XBN nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBC bx nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBR bx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=2 ad=0.812 as=0.812 pd=6.18 ps=6.18
+XBT btail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBA vdd sense btail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBB pb vbl btail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBP pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBC bx pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBR bx vbn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XBD bx bx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XBO vc bx vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* 2 uA tail; the 1.4 uA reference against the vbl side's copy sets the trip point at 70 % of the tail
+XBO vc bx vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 2 uA tail. The vbl side's copy meets a 0.6 uA sink at bx, and only when it falls below that does the
+* bx diode conduct; the 1:5 mirror then gives up to 3 uA, a boost loop near 4 MHz, well below the
+* shaper's poles. Standard-threshold pfets keep XBO off at 105 C, where an lvt one leaked 2 nA into vc.
 
 .ends gerstrip_baseline

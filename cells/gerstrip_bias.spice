@@ -23,26 +23,33 @@ XR3 c3 vss vss sky130_fd_pr__res_high_po w=0.35 l=29.2
 * 30k at 10 uA holds the input devices' drains near 0.3 V
 
 * baseline level
-XP4 bld pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XN4 bld bld vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 10 uA in 2 um lvt: the amplifiers' 5 uA/um, so vbl sits at their DC output level
+XN11 pv iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XP11 pv pv vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* a quarter of vbp's density (pfet_01v8 L 1 gm/ID 14 table point), so the 20 uA copies below need only
+* 0.12 V: vin reaches 0.15 V from vdd at ss, -40 C
+XPV vin pv vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XKV vin vin dv vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMV dv vin bld vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XN4 bld bld vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 20 uA in 4 um lvt: the amplifiers' 5 uA/um, so vbl sits at their DC output level
 XRBL bld vbl vss sky130_fd_pr__res_high_po w=0.35 l=99.4
 XCBL vss vbl vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2
 * 100k with 1.7 pF keeps supply and code-change kicks on the diode off the held baseline
 
-* threshold buffer
-* vth follows vbl through a unity-gain amplifier, so the threshold current leaves vbl and its level alone.
-XTT ttail iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTA to vbl ttail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XTB td vth ttail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 80 um2 each for 0.9 mV of offset, 2 uA tail, gm/ID 23 (nfet_01v8_lvt L 4 gm/ID 22 table point) keeps the tail above 0.15 V
-XTPD td td vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTPO to td vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XTO vth to vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XTS vth iref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=6.08 ps=6.08
-* the output carries its 5 uA sink plus the 5 to 16 uA threshold current
-XTC to vth sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-* 0.5 pF Miller capacitor, about 10 MHz of unity gain against the output pole near 80 MHz
+* threshold level, a flipped voltage follower of the vbl branch
+* XMF carries a fixed 20 uA, so vth sits one matched Vgs under vin, at the vbl diode's level, and XMS
+* takes up whatever the threshold current leaves. The local loop keeps vth within millivolts of its
+* level when a code change steps the threshold current by 10 uA.
+XPF fx pv vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XKF fx vin fd vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF fd vin vth vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* XMV and XMF are 80 um2 of nfet_01v8 in weak inversion, about 0.5 mV of vth - vbl spread. The lvt
+* devices on their drains, with gates on vin, hold both drains one lvt Vgs under vin, so the code,
+* which moves fx by 0.4 V, leaves XMF's drain alone.
+XMS vth fx vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* narrow and long, so its Vgs holds fx high enough for the cascode at every code and corner
+XCF fx vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* 0.5 pF at fx sets the loop's dominant pole against the load on vth
 
 * NMOS cascode gate
 XP5 vbnc pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -61,17 +68,19 @@ XN7 c7 ithr vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=
 XN8 ith vbnc c7 vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * output filters
-* Every line that reaches an amplifier leaves through 500k and about 5 pF of gate, a pole near 60 kHz,
-* so the reference diodes' noise stays out of the signal band.
-XRFP pd vbp vss sky130_fd_pr__res_high_po w=0.35 l=499.4
-XCFP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6
-XRFI pid vpi vss sky130_fd_pr__res_high_po w=0.35 l=499.4
-XCFI vdd vpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6
-XRFC cd vcas vss sky130_fd_pr__res_high_po w=0.35 l=499.4
+* Every line that reaches an amplifier leaves through 300k. With the amplifiers' own filter capacitors the
+* poles sit near 70 kHz, so the reference diodes' noise stays out of the signal band, and the lines still
+* settle within about 10 us of power-up.
+XRFP pd vbp vss sky130_fd_pr__res_high_po w=0.35 l=299.4
+XCFP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
+XRFI pid vpi vss sky130_fd_pr__res_high_po w=0.35 l=299.4
+XCFI vdd vpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
+XRFC cd vcas vss sky130_fd_pr__res_high_po w=0.35 l=299.4
 XCFC vss vcas vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6
-XRFN iref vbn vss sky130_fd_pr__res_high_po w=0.35 l=499.4
+XRFN iref vbn vss sky130_fd_pr__res_high_po w=0.35 l=299.4
 XCFN vss vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6
-* lvt gates stay inverted at every corner: vbp and vpi sit about 1.1 V under vdd, vcas and vbn 0.7 to 1 V over vss
+* 3.4 pF on vbp and vpi, 5 pF on vcas and vbn, in lvt gates that stay inverted at every corner; the
+* amplifiers' filters add about 5 pF to vbp, 9 pF to vpi and 2.5 pF to the others
 
 * calibration injection, 100 fF
 XCAL cal inj sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
