@@ -41,13 +41,13 @@ XRN sn vss vss sky130_fd_pr__res_high_po w=0.35 l=99.4
 * 100k, five times the device's 1/gm, so the sink's noise current is near that of 100k; 4.5 uA still fits under hold at ss, 105 C
 
 * fixed correction source
-XRP vdd sp vss sky130_fd_pr__res_high_po w=0.35 l=239.4
+XRP vdd sp vss sky130_fd_pr__res_high_po w=0.35 l=199.4
 XMP hold vpf sp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2.3 uA through 240k; the sink swings about it, so the holder corrects -2.2 to +2.3 uA
+* 2.3 uA through 200k; the sink swings about it, so the holder corrects -2.2 to +2.3 uA
 
 * source bias, a replica of the source
 XNR vpr vbn vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XRR vdd sr vss sky130_fd_pr__res_high_po w=0.35 l=239.4
+XRR vdd sr vss sky130_fd_pr__res_high_po w=0.35 l=199.4
 XPR vpr vpr sr vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRF vpr vpf vss sky130_fd_pr__res_high_po w=0.35 l=499.4
 XCF vdd vpf vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6

@@ -25,11 +25,11 @@ XR3 c3 vss vss sky130_fd_pr__res_high_po w=0.35 l=29.2
 * baseline level
 XN11 pv iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XP11 pv pv vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* a quarter of vbp's density (pfet_01v8 L 1 gm/ID 14 table point), so the 20 uA copies below need only
-* 0.12 V: vin reaches 0.15 V from vdd at ss, -40 C
+* a quarter of vbp's density (pfet_01v8 L 1 gm/ID 14 table point), so the 20 uA copies below saturate
+* with about 0.1 V
 XPV vin pv vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XKV vin vin dv vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XMV dv vin bld vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XKV vin vin dv dv sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMV dv vin bld vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XN4 bld bld vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 20 uA in 4 um lvt: the amplifiers' 5 uA/um, so vbl sits at their DC output level
 XRBL bld vbl vss sky130_fd_pr__res_high_po w=0.35 l=99.4
@@ -41,11 +41,12 @@ XCBL vss vbl vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.5
 * takes up whatever the threshold current leaves. The local loop keeps vth within millivolts of its
 * level when a code change steps the threshold current by 10 uA.
 XPF fx pv vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XKF fx vin fd vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XMF fd vin vth vss sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* XMV and XMF are 80 um2 of nfet_01v8 in weak inversion, about 0.5 mV of vth - vbl spread. The lvt
-* devices on their drains, with gates on vin, hold both drains one lvt Vgs under vin, so the code,
-* which moves fx by 0.4 V, leaves XMF's drain alone.
+XKF fx vin fd fd sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMF fd vin vth vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+* XMV and XMF are 80 um2 of lvt in weak inversion, about 0.9 mV of vth - vbl spread. XKV and XKF, in
+* an isolated p-well with the body at the source, have no body effect and hold both drains 0.1 V under
+* their gates, so the code, which moves fx by 0.4 V, leaves XMF's drain alone. Standard nfets here put
+* vin 0.12 V from vdd at ss, -40 C.
 XMS vth fx vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * narrow and long, so its Vgs holds fx high enough for the cascode at every code and corner
 XCF fx vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
@@ -53,8 +54,11 @@ XCF fx vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * NMOS cascode gate
 XP5 vbnc pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XN5 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.3 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 10 uA in 0.5/1.3 splits the room under ith between the sinks and their cascodes
+XN5 vbnc vbnc c5 vss sky130_fd_pr__nfet_01v8 w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XR5 c5 vss vss sky130_fd_pr__res_high_po w=0.35 l=29.4
+* vbnc is one cascode Vgs over 0.3 V: 10 uA at the cascodes' 1.4 uA/um tracks their Vgs over
+* temperature, and 30k leaves each sink under a cascode 0.3 V. A plain diode here gave the DAC's cascode
+* 29 mV of room at ss, 105 C and its sink 160 mV.
 
 * trim DAC sink reference
 * The DAC's switching kicks its sink gates, so it gets its own vbn copy and the amplifiers' sinks stay quiet.
@@ -65,7 +69,8 @@ XN9 vbnt vbnt vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=1 ad=0.84 as=0.84 pd=6.38 
 * threshold current mirror
 XN6 ithr ithr vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XN7 c7 ithr vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XN8 ith vbnc c7 vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XN8 ith vbnc c7 vss sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
+* 4.8 uA at the DAC cascodes' density, so c7 also sits at 0.25 V
 
 * output filters
 * Every line that reaches an amplifier leaves through 300k. With the amplifiers' own filter capacitors the
