@@ -23,6 +23,9 @@ Ihit 0 in pwl(0 0
 X1 in cal out t3 t2 t1 t0 iref ithr vdd 0 gerstrip_channel
 Cl out 0 20f
 
+* The default relative tolerance leaves about 0.6 mV of slack on sh2, close to the 1 mV settling band.
+.option reltol=1e-4
+
 
 .control
 set num_threads=1
