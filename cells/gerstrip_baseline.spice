@@ -55,7 +55,7 @@ XCF vdd vpf vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=
 
 * power-up boost
 * A separate pair pushes vc up only while sense is more than about 40 mV above vbl. At power-up vc starts
-* at vss, so sense sits high until the sink catches up; hits only move sense down and never trip it.
+* at vss, so sense sits high until the sink catches up.
 XBT btail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XBA vdd sense btail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XBB pb vbl btail vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -66,6 +66,16 @@ XBD bx bx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.5
 XBO vc bx vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 2 uA tail. The vbl side's copy meets a 0.6 uA sink at bx, and only when it falls below that does the
 * bx diode conduct; the 1:5 mirror then gives up to 3 uA, a boost loop near 4 MHz, well below the
-* shaper's poles. Standard-threshold pfets keep XBO off at 105 C, where an lvt one leaked 2 nA into vc.
+* shaper's poles.
+
+* boost timer
+* The boost also answered the falling edge of a calibration step, which sends sh2 up for 50 ns, and left
+* the baseline 10 mV low. It is therefore held off, with bx tied to vdd, once 25 nA has charged 3.4 pF
+* past the inverter's threshold, 40 to 60 us after the references come up.
+XTI tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XTC vss tm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
+XTN td tm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTP td tm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBK bx td vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends gerstrip_baseline
