@@ -29,7 +29,7 @@ Cl out 0 20f
 
 .control
 set num_threads=1
-save v(out) v(vdd) v(x1.sh2) v(x1.vbl)
+save v(out) v(vdd) v(x1.sh2) v(x1.vbl) v(x1.xbl.td)
 * Start from all nodes at zero, as the supply does.
 tran 10n 75u uic
 
@@ -45,6 +45,11 @@ echo "settle_us = $&settle_us"
 meas tran error_at_hit find error at=69.9u
 let error_at_hit_mv = error_at_hit*1000
 echo "# sh2 - vbl $&error_at_hit_mv mV before the first hit"
+
+* end of the holder's power-up boost, for the record
+let boost_on = (v(x1.xbl.td) gt 0.5*v(vdd))*(time gt 10u)
+let boost_end_us = vecmax(boost_on*time)*1e6
+echo "# boost held off from $&boost_end_us us"
 
 * rising edges of out through half the supply, counted as rounded sums of 0/1 vectors
 let high = v(out) gt 0.5*v(vdd)
