@@ -71,7 +71,8 @@ XBO vc bx vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10
 * boost timer
 * The boost also answered the falling edge of a calibration step, which sends sh2 up for 50 ns, and left
 * the baseline 10 mV low. It is therefore held off, with bx tied to vdd, once 25 nA has charged 3.4 pF
-* past the inverter's threshold, 40 to 60 us after the references come up.
+* past the inverter's threshold, 23 to 38 us after the supply starts to rise. Its tail keeps running,
+* because opening it kicked vbl and moved sh2 by 5 mV.
 XTI tm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XTC vss tm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
 XTN td tm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -23,10 +23,10 @@ XR3 c3 vss vss sky130_fd_pr__res_high_po w=0.35 l=29.2
 * 30k at 10 uA holds the input devices' drains near 0.3 V
 
 * baseline level
-XN11 pv iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XP11 pv pv vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* a quarter of vbp's density (pfet_01v8 L 1 gm/ID 14 table point), so the 20 uA copies below saturate
-* with about 0.1 V
+XN11 pv iref vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=6.08 ps=6.08
+XP11 pv pv vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 5 uA at a quarter of vbp's density (pfet_01v8 L 1 gm/ID 14 table point), so the 20 uA copies below
+* saturate with about 0.1 V
 XPV vin pv vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XKV vin vin dv dv sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMV dv vin bld vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
