@@ -89,7 +89,7 @@ foreach k 1 2 3 4 5
     echo "preamp_gbw_ghz = $&preamp_gbw_ghz"
   end
   if $k = 4
-    * DC loop gain of the holder, and its gain margin at the crossing of -180 deg
+    * loop gain of the holder at the bottom of the sweep
     meas ac baseline_dc_gain find tmag at=$start
     let baseline_dc_db = 20*log10(baseline_dc_gain)
     echo "# baseline loop gain $&baseline_dc_db dB at $start Hz"

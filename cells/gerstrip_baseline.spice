@@ -29,7 +29,7 @@ XPA1 ma da vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2
 XPA2 da da ma vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPB1 mb da vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPB2 vc da mb vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1 x 40 um per side in two series units: moderate inversion at 7 nA halves the mirror's offset against the pair's
+* 1 x 40 um per side in two series units: moderate inversion at 15 nA halves the mirror's offset against the pair's
 
 * integrating capacitor
 XCI vss vc vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=4
@@ -50,8 +50,8 @@ XNR vpr vbn vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.
 XRR vdd sr vss sky130_fd_pr__res_high_po w=0.35 l=199.4
 XPR vpr vpr sr vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRF vpr vpf vss sky130_fd_pr__res_high_po w=0.35 l=499.4
-XCF vdd vpf vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6
-* 500k with 5 pF of gate, a pole near 60 kHz, keeps the replica's noise off hold
+XCF vdd vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6
+* 500k with 5 pF of lvt gate, a pole near 60 kHz, keeps the replica's noise off hold
 
 * power-up boost
 * A separate pair pushes vc up only while sense is more than about 40 mV above vbl. At power-up vc starts
