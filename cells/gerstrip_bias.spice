@@ -73,18 +73,18 @@ XN8 ith vbnc c7 vss sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.986 as=0.986 pd=7.38 
 * 4.8 uA at the DAC cascodes' density, so c7 also sits at 0.25 V
 
 * output filters
-* Every line that reaches an amplifier leaves through 300k. With the amplifiers' own filter capacitors the
-* poles sit near 70 kHz, so the reference diodes' noise stays out of the signal band, and the lines still
-* settle within about 10 us of power-up.
+* Every line that reaches an amplifier leaves through 300k. With the amplifiers' own filter capacitors
+* the poles sit between 38 and 77 kHz over the corners (an AC run from each reference node), so the
+* reference diodes' noise stays out of the signal band and the lines still settle soon after power-up.
 XRFP pd vbp vss sky130_fd_pr__res_high_po w=0.35 l=299.4
 XCFP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
 XRFI pid vpi vss sky130_fd_pr__res_high_po w=0.35 l=299.4
 XCFI vdd vpi vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4
 XRFC cd vcas vss sky130_fd_pr__res_high_po w=0.35 l=299.4
-XCFC vss vcas vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6
+XCFC vss vcas vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
 XRFN iref vbn vss sky130_fd_pr__res_high_po w=0.35 l=299.4
-XCFN vss vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6
-* 3.4 pF on vbp and vpi, 5 pF on vcas and vbn, in lvt gates that stay inverted at every corner; the
+XCFN vss vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8
+* 3.4 pF on vbp and vpi, 6.7 pF on vcas and vbn, in lvt gates that stay inverted at every corner; the
 * amplifiers' filters add about 5 pF to vbp, 9 pF to vpi and 2.5 pF to the others
 
 * calibration injection, 100 fF
