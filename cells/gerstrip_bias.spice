@@ -13,7 +13,8 @@ XP1 pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.
 * injector reference
 XN2 pid iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XP2 pid pid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.54 l=1 ad=0.447 as=0.447 pd=3.66 ps=3.66
-* 20 uA at the injectors' 14 uA/um (pfet_01v8_lvt L 1 gm/ID 3 table point); lvt keeps XN2 saturated at ss, -40 C
+* 20 uA in 1.54 um gives the injectors the same 14 uA/um (pfet_01v8_lvt L 1 gm/ID 3 table point) once the
+* narrow device's own loss is counted; lvt keeps XN2 saturated at ss, -40 C
 
 * amplifier cascode gate
 XP3 cd pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -38,8 +39,8 @@ XCBL vss vbl vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.5
 
 * threshold level, a flipped voltage follower of the vbl branch
 * XMF carries a fixed 20 uA, so vth sits one matched Vgs under vin, at the vbl diode's level, and XMS
-* takes up whatever the threshold current leaves. The local loop keeps vth within millivolts of its
-* level when a code change steps the threshold current by 10 uA.
+* takes up whatever the threshold current leaves. After a code change steps the threshold current by
+* 10 uA, the local loop returns vth to within a few millivolts of its level in about 50 ns.
 XPF fx pv vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XKF fx vin fd fd sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMF fd vin vth vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
