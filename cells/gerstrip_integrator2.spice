@@ -5,8 +5,8 @@
 * one-section input T-network, pole 4 ns
 XRA in n1 vss sky130_fd_pr__res_high_po w=0.35 l=4.06
 XRB n1 sum vss sky130_fd_pr__res_high_po w=0.35 l=4.06
-XCA vss n1 vss vss sky130_fd_pr__pfet_01v8 w=10.45 l=5 ad=3.03 as=3.03 pd=21.48 ps=21.48 m=4
-* 1.5 pF of pfet gate in accumulation on 5k || 5k gives 4 ns
+XCA vss n1 vss vss sky130_fd_pr__pfet_01v8 w=9.85 l=5 ad=2.86 as=2.86 pd=20.28 ps=20.28 m=4
+* 1.45 pF of pfet gate in accumulation on 5k || 5k gives 3.6 ns, trimmed with integrator1's units to centre the peaking time
 
 * feedback Ri 112k, gain 11
 XRI fb sum vss sky130_fd_pr__res_high_po w=0.35 l=111.6
@@ -14,7 +14,7 @@ XRI fb sum vss sky130_fd_pr__res_high_po w=0.35 l=111.6
 * amplifier
 * devices at the preamplifier's densities and table points (input nfet_01v8_lvt L 0.15 gm/ID 18, load pfet_01v8 L 1 gm/ID 10, sink nfet_01v8 L 1 gm/ID 14)
 XM1 d1 sum vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4
-XMI d1 vpif vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=0.5 ad=1.68 as=1.68 pd=12.18 ps=12.18
+XMI d1 vpif vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.8 l=1 ad=1.68 as=1.68 pd=12.18 ps=12.18
 XMC hz vcasf d1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XML hz vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4
 XMF vdd hz out out sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4

@@ -12,12 +12,12 @@ CELL = "gerstrip_integrator1"
 
 # devices: kind, finger width, length, fingers
 INPUT = ("nfet_01v8_lvt", 5, 0.15, 4)
-INJECTOR = ("pfet_01v8", 5.8, 0.5, 1)
+INJECTOR = ("pfet_01v8_lvt", 5.8, 1, 1)
 CASCODE = ("nfet_01v8_lvt", 5, 0.15, 1)
 LOAD = ("pfet_01v8", 5, 1, 4)
 FOLLOWER = ("nfet_01v8_lvt", 5, 0.15, 4)
 SINK = ("nfet_01v8", 5, 1, 2)
-NETWORK_CAP = ("pfet_01v8", 10.45, 5, 6)  # each of three rows: two for XCA, one for XCB
+NETWORK_CAP = ("pfet_01v8", 9.85, 5, 6)  # each of three rows: two for XCA, one for XCB
 FILTER_P = ("pfet_01v8", 10, 10, 1)
 FILTER_I = ("pfet_01v8", 10, 10, 1)
 FILTER_C = ("nfet_01v8", 10, 10, 1)

@@ -12,7 +12,7 @@ CELL = "gerstrip_preamp"
 
 # devices: kind, finger width, length, fingers
 INPUT = ("nfet_01v8_lvt", 5, 0.15, 32)
-INJECTOR = ("pfet_01v8", 5, 0.5, 10)
+INJECTOR = ("pfet_01v8_lvt", 5, 1, 10)
 CASCODE = ("nfet_01v8_lvt", 5, 0.15, 4)
 LOAD = ("pfet_01v8", 5, 1, 15)  # each of two rows
 FOLLOWER = ("nfet_01v8_lvt", 5, 0.15, 24)
