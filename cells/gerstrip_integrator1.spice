@@ -9,8 +9,8 @@ XRC n2 hold vss sky130_fd_pr__res_high_po w=0.35 l=7.08 m=2
 * 2k, 4k, 4k as pairs of 4k and 8k units: half the first channel's impedance halves their noise current into hold
 XCA vss n1 vss vss sky130_fd_pr__pfet_01v8 w=9.85 l=5 ad=2.86 as=2.86 pd=20.28 ps=20.28 m=12
 XCB vss n2 vss vss sky130_fd_pr__pfet_01v8 w=9.85 l=5 ad=2.86 as=2.86 pd=20.28 ps=20.28 m=6
-* 4.3 pF and 2.15 pF: a1 = 14 ns and a2 = 40 ns2 at the halved resistance, trimmed 6 % so that the
-* extracted peaking time sits between the crossed corners
+* 4.5 pF and 2.26 pF: a1 = 14 ns and a2 = 40 ns2 at the halved resistance, less 1.5 % so that the
+* extracted peaking time sits midway between the crossed corners
 * accumulation MOS capacitors: pfet gates over an n-well held at vss, 0.38 pF per 50 um2 at 0.65 V, track the gate oxide against the poly resistors
 * The kit varactor (cap_var_lvt) overflows its cosh term during the operating point and voids the run, so plain pfet gates serve instead.
 

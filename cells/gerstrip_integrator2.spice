@@ -6,7 +6,7 @@
 XRA in n1 vss sky130_fd_pr__res_high_po w=0.35 l=4.06
 XRB n1 sum vss sky130_fd_pr__res_high_po w=0.35 l=4.06
 XCA vss n1 vss vss sky130_fd_pr__pfet_01v8 w=9.85 l=5 ad=2.86 as=2.86 pd=20.28 ps=20.28 m=4
-* 1.45 pF of pfet gate in accumulation on 5k || 5k gives 3.6 ns, trimmed with integrator1's units to centre the peaking time
+* 1.5 pF of pfet gate in accumulation on 5k || 5k gives 3.8 ns, the unit trimmed with integrator1's to centre the peaking time
 
 * feedback Ri 112k, gain 11
 XRI fb sum vss sky130_fd_pr__res_high_po w=0.35 l=111.6
