@@ -186,3 +186,25 @@ The bias reference diode reached the input through the unfiltered ``vbn`` and th
 filters (9.7 % of the noise power at ss_hot). Every line that leaves the bias cell now passes
 300 kOhm into lvt gate capacitance, with poles of 38 to 77 kHz over the corners (AC run of the bias
 cell). The bias cell's share of the noise power at ss_hot is now 0.18 %.
+
+Layout rule failures
+--------------------
+
+The first drawings of the preamplifier and integrator1 failed these checks of
+``signoff run signoff/gerstrip_preamp.toml`` and ``signoff/gerstrip_integrator1.toml``:
+
+- The follower's p-tap ring left 0.125 um gaps at its corners in local interconnect and metal 1
+  (li.3, m1.2). Full-length strips now run down the sides.
+- RF's p+ implant came 0.245 um from the bottom p-tap rail, against 0.38 um (psdm.1). The RF bodies
+  were raised 0.3 um.
+- The ``fb`` wire on metal 4 passed 0.095 um under Cf's top plate, against 0.4 um for wide metal
+  (met4.5b). It now enters the plate from the side.
+- The 20 um tall filter capacitors had p-diffusion more than 15 um from an n-tap (LU.3). Vertical
+  n-tap strips now run between the capacitor columns.
+- A metal 1 bridge between two ``XCFI`` gate strips crossed the n-tap strip between them and shorted
+  ``vpif`` to ``vdd``. LVS showed 3 pfet groups against 4. The bridge now runs on metal 2.
+- The 1 pF input capacitor, placed over the filter capacitors, broke three MIM rules (capm.2b,
+  capm.11, capm.8). It was moved up 0.4 um and the via2 under it dropped.
+- In integrator1 two metal 3 via pads were under 0.3 um apart, a supply via pad was 0.045 um from a
+  source stub on metal 2, and 0.30 um series bridges left 0.01 um metal 1 notches. The pads were
+  moved, the stub dropped and the bridges widened to 0.34 um.
