@@ -63,11 +63,10 @@ def build():
     xm1 = Mos(cell, 9.6, ROW_N, *INPUT)
     xmc = Mos(cell, xm1.x1 + 1.2, ROW_N, *CASCODE)
     xms = Mos(cell, xmc.x1 + 1.4, ROW_N, *SINK)
-    xcc = Mim(cell, 21.0, 3.0, NODE_CAP, NODE_CAP)
 
     # place the amplifier, upper row in the n-well
     xmi = Mos(cell, xm1.x0, ROW_P, *INJECTOR)
-    xml = Mos(cell, xmi.x1 + 1.4, ROW_P, *LOAD)
+    xml = Mos(cell, xmi.x1 + 0.9, ROW_P, *LOAD)
     well_right = xml.x1 + 0.36
     rect(cell, "nwell", xmi.x0 - 0.5, 10.6, well_right, 21.0)
 
@@ -86,10 +85,15 @@ def build():
     tap_ring(cell, "ptap", ring_x0, 12.03, ring_x1, 19.17)
     tap(cell, "ntap", dnw_x0 + 0.5, 20.0, dnw_x1 - 0.4, 20.34)
 
+    # place the node capacitor under the follower, clear of the out riser
+    xcc = Mim(cell, dnw_x0 + 2.71, 3.0, NODE_CAP, NODE_CAP)
+
     # place the T-network capacitors, pfet gates over an n-well tied to ground
-    network_caps = [Mos(cell, -33.5, y, *NETWORK_CAP, buses=False) for y in (2.5, 14.8, 27.1)]
+    pitch = NETWORK_CAP[1] + 1.85
+    network_caps = [Mos(cell, -33.5, 2.5 + row * pitch, *NETWORK_CAP, buses=False)
+                    for row in range(3)]
     xca, xcb = network_caps[:2], network_caps[2]
-    rect(cell, "nwell", -34.0, 2.0, network_caps[0].x1 + 0.5, 38.8)
+    rect(cell, "nwell", -34.0, 2.0, network_caps[0].x1 + 0.5, network_caps[2].y1 + 1.25)
     for mos in network_caps:
         tap_y = mos.y1 + 0.62
         tap(cell, "ntap", mos.x0, tap_y - 0.17, mos.x1, tap_y + 0.17)
@@ -171,7 +175,7 @@ def build():
     d1_x = xm1.x1 + 0.6
     wire(cell, "m2", [(xm1.drain[1], xm1.drain_y), (d1_x, xm1.drain_y), (d1_x, xmc.source_y),
                       (xmc.source[0], xmc.source_y)])
-    riser_d1 = xmi.x1 + 0.42
+    riser_d1 = xm1.x1 - 0.55
     wire(cell, "m2", [(xmi.drain[1], xmi.drain_y), (riser_d1 + 0.3, xmi.drain_y)])
     via(cell, riser_d1, xm1.drain_y, "m2", "m3")
     via(cell, riser_d1, xmi.drain_y, "m2", "m3")
@@ -220,7 +224,8 @@ def build():
     label(cell, "m1", xmi.x0 + 0.8, 11.07, "vdd", 0.2)
 
     # drop the filter outputs to the gates through a metal 2 channel
-    vpif_x, vbpf_x, vcasf_x, vbnf_x = xmi.gate[0] + 0.41, 15.7, xmc.x0 - 0.55, vbnf_head[0]
+    vpif_x, vbpf_x = xmi.gate[0] + 0.41, xml.x0 + 3.62
+    vcasf_x, vbnf_x = xmc.x0 - 0.55, vbnf_head[0]
     for (head_x, head_y), line_y, gate_x, gate_y in (
             (vpif_head, 21.5, vpif_x, xmi.gate[2]),
             (vbpf_head, 22.0, vbpf_x, xml.gate[2]),

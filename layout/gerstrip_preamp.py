@@ -52,7 +52,8 @@ def build():
     xm1 = Mos(cell, 20.0, ROW_N, *INPUT)
     xmc = Mos(cell, xm1.x1 + 1.2, ROW_N, *CASCODE)
     xms = Mos(cell, xmc.x1 + 1.4, ROW_N, *SINK)
-    xcc = Mim(cell, 58.5, 3.0, NODE_CAP, NODE_CAP)
+    cc_x = xms.x1 + 2.42
+    xcc = Mim(cell, cc_x, 3.0, NODE_CAP, NODE_CAP)
 
     # place the amplifier, upper rows in the n-well
     xmi = Mos(cell, 20.0, ROW_P1, *INJECTOR)
@@ -180,12 +181,14 @@ def build():
     wire(cell, "m2", [(xml_low.drain[1], xml_low.drain_y), (hz_x, xml_low.drain_y),
                       (hz_x, xmf.gate[2]), (xmf.gate[0] + 0.25, xmf.gate[2])])
     via(cell, xmf.gate[0] + 0.25, xmf.gate[2], "m1", "m2")
-    hz_cap_x = xmf.gate[1] - 0.25
+    hz_cap_x = cc_x + NODE_CAP / 2
     via(cell, hz_cap_x, xmf.gate[2], "m1", "m4")
     wire(cell, "m4", [(hz_cap_x, xmf.gate[2]), (hz_cap_x, xcc.y1 - 1.0)])
 
     # route out: follower source and body, sink drain
-    riser_out = xmf.source[0] + 1.0
+    # Keep the riser 1.2 um clear of the node capacitor's bottom plate (capm.2b).
+    riser_out = xcc.x0 - 1.45
+    wire(cell, "m2", [(xms.drain[1], xms.drain_y), (riser_out, xms.drain_y)])
     via(cell, riser_out, xms.drain_y, "m2", "m3")
     via(cell, riser_out, xmf.source_y, "m2", "m3")
     wire(cell, "m3", [(riser_out, xms.drain_y), (riser_out, xmf.source_y)])
@@ -208,11 +211,10 @@ def build():
     label(cell, "m1", xmi.x0 + 0.8, 11.07, "vdd", 0.2)
 
     # drop the filter outputs to the gates
-    for (x, y), gates in ((vpif_head, [xmi]), (vbpf_head, [xml_low, xml_high])):
-        via(cell, x, y, "m1", "m3")
-        for mos in gates:
-            via(cell, x, mos.gate[2], "m1", "m3")
-        wire(cell, "m3", [(x, y), (x, gates[0].gate[2])])
+    x, y = vpif_head
+    via(cell, x, y, "m1", "m3")
+    via(cell, x, xmi.gate[2], "m1", "m3")
+    wire(cell, "m3", [(x, y), (x, xmi.gate[2])])
     x, y = vbnf_head
     via(cell, x, y, "m1", "m3")
     via(cell, x, xms.gate[2], "m1", "m3")
@@ -226,6 +228,17 @@ def build():
     via(cell, cascode_x, jog_y, "m2", "m3")
     wire(cell, "m3", [(cascode_x, jog_y), (cascode_x, xmc.gate[2])])
     via(cell, cascode_x, xmc.gate[2], "m1", "m3")
+
+    # drop vbpf onto the load gates
+    # The injector lies under the vbpf head, so vbpf comes down over the load from its
+    # capacitor feed at y 26.4.
+    via(cell, vbpf_head[0], vbpf_head[1], "m1", "m3")
+    wire(cell, "m3", [vbpf_head, (vbpf_head[0], 26.4)])
+    load_x = xml_low.x0 + 5.0
+    via(cell, load_x, 26.4, "m2", "m3")
+    for mos in (xml_low, xml_high):
+        via(cell, load_x, mos.gate[2], "m1", "m3")
+    wire(cell, "m3", [(load_x, 26.4), (load_x, xml_low.gate[2])])
 
     # run the filter outputs to their capacitors
     via(cell, vpif_head[0], 25.8, "m2", "m3")
