@@ -1,0 +1,158 @@
+"""DC headroom of loads, tails and sinks"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+KIT_MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt)?$")
+
+# Devices by block instance in the channel and device name in the block's schematic. A drawn block's
+# extracted netlist numbers its devices afresh, so each is found again by its model and its nets.
+DEVICES = [
+    ("xpre", "gerstrip_preamp", ["XM1", "XMC", "XML", "XMI", "XMS"]),
+    ("xint1", "gerstrip_integrator1", ["XM1", "XMC", "XML", "XMI", "XMS"]),
+    ("xint2", "gerstrip_integrator2", ["XM1", "XMC", "XML", "XMI", "XMS"]),
+    ("xdisc", "gerstrip_discriminator", ["XMtail1", "XMtail2"]),
+    ("xbias", "gerstrip_bias", ["XN1", "XN2", "XN7", "XN8", "XN11", "XP3", "XP5", "XP6", "XPV", "XPF", "XMS"]),
+    ("xdac.xunit14", "gerstrip_trimdac_unit", ["XMsink", "XMcascode"]),
+    ("xbl", "gerstrip_baseline", ["XMN", "XMP", "XNR"]),
+]
+
+BENCH = """
+.include {root}/cells/gerstrip_channel.spice
+
+* supply and references
+Vdd vdd 0 {{vdd}}
+Iref vdd iref 10u
+Ithr vdd ithr 4.8u
+
+* trim code 15 draws the most current through the threshold sinks
+Vhigh high 0 {{vdd}}
+Rt3 high t3 1k
+Rt2 high t2 1k
+Rt1 high t1 1k
+Rt0 high t0 1k
+Rcal cal 0 50
+Cdet in 0 18p
+
+X1 in cal out t3 t2 t1 t0 iref ithr vdd 0 gerstrip_channel
+Cl out 0 20f
+"""
+
+
+class HeadroomError(RuntimeError):
+    pass
+
+
+def subcircuits(text):
+    """Instance lines of every subcircuit, by subcircuit name."""
+    blocks = {}
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1]
+            blocks[current] = []
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword.startswith("x"):
+            blocks[current].append(words)
+    return blocks
+
+
+def mos_instances(lines):
+    """Name, drain, gate, source and model of each kit MOS among instance lines."""
+    found = {}
+    for words in lines:
+        model = next((word for word in words[1:] if KIT_MOS.match(word)), None)
+        if model is None or words.index(model) != 5:
+            continue
+        found[words[0].lower()] = (words[1], words[2], words[3], model)
+    return found
+
+
+def locate(name, schematic, simulated):
+    """Instance of the simulated block that stands for the schematic device."""
+    key = name.lower()
+    if key not in schematic:
+        raise HeadroomError(f"{name} is not a MOS of the schematic")
+    if key in simulated:
+        return key, simulated[key][3]
+    drain, gate, source, model = schematic[key]
+    for instance, (d, g, s, m) in sorted(simulated.items()):
+        if m == model and g == gate and {d, s} == {drain, source}:
+            return instance, model
+    raise HeadroomError(f"no device of the simulated netlist matches {name} ({model}, {drain} {gate} {source})")
+
+
+def probes(netlist_text, cells_dir):
+    """ngspice device names, one per listed device, in the netlist being simulated."""
+    simulated = subcircuits(netlist_text)
+    names = []
+    for path, cell, devices in DEVICES:
+        schematic_path = cells_dir / f"{cell.removesuffix('_unit')}.spice"
+        schematic = mos_instances(subcircuits(schematic_path.read_text()).get(cell, []))
+        if cell not in simulated:
+            raise HeadroomError(f"{cell} is not in the simulated netlist")
+        block = mos_instances(simulated[cell])
+        for device in devices:
+            instance, model = locate(device, schematic, block)
+            names.append((f"{path}.{device.lower()}", f"m.x1.{path}.{instance}.m{model}"))
+    return names
+
+
+def write_deck(path, names, root):
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    lines = [".control", "set num_threads=1", "op", "let least = 10"]
+    for label, name in names:
+        lines += [f"let margin = abs(@{name}[vds]) - abs(@{name}[vdsat])",
+                  "let margin_mv = margin*1000",
+                  f'echo "margin {label} $&margin_mv"',
+                  "if margin < least", "  let least = margin", "end"]
+    lines += ["let headroom_mv = least*1000", 'echo "least $&headroom_mv"', ".endc", ".end"]
+    path.write_text("gerstrip DC headroom\n" + header + "\n" + netlist + BENCH.format(root=root)
+                    + "\n".join(lines) + "\n")
+
+
+def parse_margins(log, names):
+    margins = {}
+    for label, _ in names:
+        match = re.search(rf"^margin {re.escape(label)} (\S+)$", log, re.MULTILINE)
+        if match is None:
+            raise HeadroomError(f"no margin printed for {label}")
+        margins[label] = float(match.group(1))
+    return margins
+
+
+def main():
+    try:
+        workdir = Path(os.environ["SIGNOFF_DIR"])
+        root = Path.cwd()
+        names = probes(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), root / "cells")
+        deck = workdir / "headroom.sp"
+        write_deck(deck, names, root)
+        print(f"# operating point with {len(names)} devices", flush=True)
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (workdir / "headroom.log").write_text(log)
+        if result.returncode != 0 or re.search(r"^Error", log, re.MULTILINE):
+            raise HeadroomError(f"ngspice failed on {deck}, see headroom.log")
+        margins = parse_margins(log, names)
+    except (KeyError, OSError, ValueError, HeadroomError) as error:
+        print(f"headroom: error: {error}", file=sys.stderr)
+        return 1
+
+    for label, margin in sorted(margins.items(), key=lambda item: item[1]):
+        print(f"# {label} {margin:.1f} mV")
+    print(f"headroom_mv = {min(margins.values()):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,61 @@
+"""Headroom bench device lookup"""
+
+import pytest
+
+from gerstrip.headroom import HeadroomError, locate, mos_instances, parse_margins, subcircuits
+
+SCHEMATIC = """* block
+.subckt block in out vdd vss
+XM1 d1 in vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 m=2
+XML out bias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1
+XR out in vss sky130_fd_pr__res_high_po w=0.35 l=10
+.ends block
+"""
+
+EXTRACTED = """* block, extracted
+.subckt block in out vdd vss
+X0 out bias vdd vdd sky130_fd_pr__pfet_01v8 ad=1 w=5 l=1
+X1 vss in d1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+X2 d1 in vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+X3 out in vss sky130_fd_pr__res_high_po_0p35 l=10
+.ends block
+"""
+
+
+def devices(text):
+    return mos_instances(subcircuits(text)["block"])
+
+
+def test_schematic_names_are_kept():
+    assert locate("XM1", devices(SCHEMATIC), devices(SCHEMATIC)) == ("xm1", "sky130_fd_pr__nfet_01v8_lvt")
+
+
+def test_extracted_devices_are_found_by_nets_either_way_round():
+    # X1 has drain and source swapped, and sorts first
+    assert locate("XM1", devices(SCHEMATIC), devices(EXTRACTED)) == ("x1", "sky130_fd_pr__nfet_01v8_lvt")
+    assert locate("XML", devices(SCHEMATIC), devices(EXTRACTED)) == ("x0", "sky130_fd_pr__pfet_01v8")
+
+
+def test_resistors_are_not_devices():
+    assert set(devices(SCHEMATIC)) == {"xm1", "xml"}
+
+
+def test_unknown_or_unmatched_devices_fail():
+    with pytest.raises(HeadroomError):
+        locate("XMQ", devices(SCHEMATIC), devices(EXTRACTED))
+    rewired = EXTRACTED.replace("X0 out bias", "X0 out other").replace("X1 vss in d1", "X1 vss in d2")
+    rewired = rewired.replace("X2 d1 in vss", "X2 d2 in vss")
+    with pytest.raises(HeadroomError):
+        locate("XML", devices(SCHEMATIC), devices(rewired))
+    with pytest.raises(HeadroomError):
+        locate("XM1", devices(SCHEMATIC), devices(rewired))
+
+
+def test_margins_are_read_and_a_missing_one_fails():
+    names = [("xpre.xm1", "m.x1.xpre.x2.mnfet"), ("xpre.xml", "m.x1.xpre.x0.mpfet")]
+    log = "margin xpre.xm1 229.3\nmargin xpre.xml -12.5\n"
+    assert parse_margins(log, names) == {"xpre.xm1": 229.3, "xpre.xml": -12.5}
+    with pytest.raises(HeadroomError):
+        parse_margins("margin xpre.xm1 229.3\n", names)
+    with pytest.raises(ValueError):
+        parse_margins("margin xpre.xm1 229.3\nmargin xpre.xml nan?\n", names)
