@@ -3,42 +3,68 @@
 .subckt gerstrip_discriminator in vth ith out vbp vbn vdd vss
 * Note that vbn is not used inside this cell, because the second stage runs from mirrored load currents.
 
+* threshold current sense
+* The sinks on ith (Ithr and the trim DAC) draw from a pfet diode here, not from vth. One copy of their current
+* returns to vth and one sets the drop across Rth, so vth carries no net current and stays at the level of vbl.
+XMsense ith ith vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10.6 uA at code 8, pfet_01v8_lvt L 4 gm/ID 8 table point (0.30 uA/um); lvt holds ith above 0.74 V at 1.62 V
+XMreturn vth ith vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to XMsense; L 4 keeps the 0.5 V longer Vds under 2 % of current
+XMcopy mirror ith vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ half of XMsense, so the nfet mirror runs at half current
+
+* nfet mirror, 1:2 by repeated units
+XMdiode1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.07 uA per unit at code 8, nfet_01v8 L 4 gm/ID 10 table point (1.16 uA/um)
+XMdiode2 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdiode3 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdiode4 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdiode5 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsink1 ref mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ units matched to XMdiode1
+XMsink2 ref mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsink3 ref mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsink4 ref mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsink5 ref mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsink6 ref mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsink7 steer mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsink8 steer mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsink9 steer mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsink10 steer mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * threshold resistor
-* Current sunk from ith by the bias cell and the trim DAC sets ref below vth, the bias cell's copy of vbl.
-XRth vth ith vss sky130_fd_pr__res_high_po w=0.35 l=2.6 $ 3.5 kOhm, 10 uA at code 8 gives 35 mV (1 fC)
+XRth vth ref vss sky130_fd_pr__res_high_po w=0.69 l=7.7 $ 4.15 kOhm, 10.6 uA at code 8 puts the edge at 1.0 fC of calibration charge
+
+* hysteresis
+* While out is high, four of the ten sink units draw from vth instead of ref. The threshold falls to 60 % of
+* itself, so the hysteresis is 40 % of the threshold at every code and Ithr, about one noise sigma at code 8.
+XMkeep ref buffer steer vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, 10 mV drop at 4.3 uA and 1.62 V
+XMshift vth out steer vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XMkeep
 
 * tail current
-XMtail1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of the 10 uA vbp diode
-XMtail2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ second copy, 20 uA tail
+XMtail1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of the 10 uA vbp diode, pfet_01v8 L 1 gm/ID 10 table point (1.15 uA/um)
+XMtail2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMtail3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * input pair
+* The pair's gate capacitance hangs from sh2 through XRin, so neither its load nor the kick of the hysteresis step
+* reaches the second integrator's loop. XRin also matches Rth on the other gate.
+XRin in sense vss sky130_fd_pr__res_high_po w=0.69 l=10 $ 5.2 kOhm
 * The wells are tied to the tail to avoid body effect, because the pair must run at a 0.45 V common mode from 1.62 V.
-XMin left in tail tail sky130_fd_pr__pfet_01v8_lvt w=52 l=0.5 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ 26 um2 for about 2.1 mV sigma offset, short L keeps Vsg low
-XMref right ith tail tail sky130_fd_pr__pfet_01v8_lvt w=52 l=0.5 ad=15.08 as=15.08 pd=104.58 ps=104.58 $ matched to XMin
+XMin left sense tail tail sky130_fd_pr__pfet_01v8_lvt w=104 l=1 ad=30.16 as=30.16 pd=208.58 ps=208.58 $ 15 uA at the edge, pfet_01v8_lvt L 1 gm/ID 15 table point (0.14 uA/um); 104 um2 for 1.7 mV sigma offset
+XMref right ref tail tail sky130_fd_pr__pfet_01v8_lvt w=104 l=1 ad=30.16 as=30.16 pd=208.58 ps=208.58 $ matched to XMin
 
 * load
-XMloadl left left vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt for a low level under the pair drains, 16 um2 for matching
-XMloadr right right vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XMloadl
-XMcrossl left right vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half the diode, doubles the gain and stays short of latching
-XMcrossr right left vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMcrossl
-
-* hysteresis current
-* The small current is steered by the output into the load on the side that is already winning.
-XMhys steer vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 0.3 uA, sets the hysteresis against the pair gm
-XMsteerl left buffer steer vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch, lvt for headroom at 1.62 V
-XMsteerr right out steer vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to XMsteerl
+XMloadl left left vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ nfet_01v8 L 2 gm/ID 11 table point (2.0 uA/um), below the pair's gm/ID so its offset counts less
+XMloadr right right vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XMloadl
 
 * second stage
-* Half-size copies of the load diodes feed a pfet mirror, so the stage needs no tail and draws at most 10 uA.
-XMcopyl mirror left vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of XMloadl, 10 uA when the pair is fully switched
-XMcopyr stage2 right vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMcopyl
-XMmirror1 mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ long L, so the mirror error adds little offset
-XMmirror2 stage2 mirror vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to XMmirror1
+* Half-size copies of the load diodes feed a pfet mirror, so the stage needs no tail and each branch draws at most 15 uA.
+XMcopyl stage1 left vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of XMloadl
+XMcopyr stage2 right vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMcopyl
+XMmirror1 stage1 stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 7.5 uA at the edge, pfet_01v8 L 2 gm/ID 7 table point (1.27 uA/um); larger devices load stage2 and slow the edge
+XMmirror2 stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to XMmirror1
 
 * output inverters
-XMinv1n buffer stage2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on stage2
-XMinv1p buffer stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 2.4 times the nfet for a mid-rail trip
-XMinv2n out buffer vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives a few tens of fF of routing
-XMinv2p out buffer vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ about 2.4 times the nfet
+* The first inverter trips near 0.5 V, because stage2 rises slowly from ground near the threshold.
+XMinv1n buffer stage2 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt and wider than the pfet for the low trip point
+XMinv1p buffer stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XMinv2n out buffer vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter table row Wn 1 um, 67 ps into 20 fF
+XMinv2p out buffer vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ about 2.2 times the nfet, as in the inverter table
 
 .ends gerstrip_discriminator

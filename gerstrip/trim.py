@@ -7,7 +7,7 @@ TARGET_FC = 1.0
 
 # A fitted slope under a quarter of the designed trim step is a DAC that does not trim. The floor is
 # physical so that rounding in the fit (a flat line can fit to +1e-19) never passes as a rising one.
-DESIGNED_STEP_FC = 0.063
+DESIGNED_STEP_FC = 0.067
 MIN_SLOPE_FC = DESIGNED_STEP_FC / 4
 
 
