@@ -46,8 +46,8 @@ XMtail3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58
 * reaches the second integrator's loop. XRin also matches Rth on the other gate.
 XRin in sense vss sky130_fd_pr__res_high_po w=0.69 l=10 $ 5.2 kOhm
 * The wells are tied to the tail to avoid body effect, because the pair must run at a 0.45 V common mode from 1.62 V.
-XMin left sense tail tail sky130_fd_pr__pfet_01v8_lvt w=104 l=1 ad=30.16 as=30.16 pd=208.58 ps=208.58 $ 15 uA at the edge, pfet_01v8_lvt L 1 gm/ID 15 table point (0.14 uA/um); 104 um2 for 1.7 mV sigma offset
-XMref right ref tail tail sky130_fd_pr__pfet_01v8_lvt w=104 l=1 ad=30.16 as=30.16 pd=208.58 ps=208.58 $ matched to XMin
+XMin left sense tail tail sky130_fd_pr__pfet_01v8_lvt w=208 l=0.5 ad=60.32 as=60.32 pd=416.58 ps=416.58 $ 15 uA at the edge, near the pfet_01v8_lvt L 0.5 gm/ID 17 table point (0.09 uA/um); 104 um2 for 1.7 mV sigma offset
+XMref right ref tail tail sky130_fd_pr__pfet_01v8_lvt w=208 l=0.5 ad=60.32 as=60.32 pd=416.58 ps=416.58 $ matched to XMin
 
 * load
 XMloadl left left vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ nfet_01v8 L 2 gm/ID 11 table point (2.0 uA/um), below the pair's gm/ID so its offset counts less
