@@ -39,8 +39,8 @@ XCBL vss vbl vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.5
 
 * threshold level, a flipped voltage follower of the vbl branch
 * XMF carries a fixed 20 uA, so vth sits one matched Vgs under vin, at the vbl diode's level, and XMS
-* takes up whatever the threshold current leaves. After a code change steps the threshold current by
-* 10 uA, the local loop returns vth to within a few millivolts of its level in about 50 ns.
+* takes up whatever current vth is left with. The local loop holds vth within a few millivolts of its
+* level while a code change settles in the discriminator's return mirror.
 XPF fx pv vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XKF fx vin fd fd sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMF fd vin vth vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
@@ -48,8 +48,9 @@ XMF fd vin vth vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.5
 * an isolated p-well with the body at the source, have no body effect and hold both drains 0.1 V under
 * their gates, so the code, which moves fx by 0.4 V, leaves XMF's drain alone. Standard nfets here put
 * vin 0.12 V from vdd at ss, -40 C.
-XMS vth fx vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* narrow and long, so its Vgs holds fx high enough for the cascode at every code and corner
+XMS vth fx vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=5 ad=1.3 as=1.3 pd=9.58 ps=9.58
+* long, so its Vgs holds fx high enough for the cascode at every corner; it carries the 20 uA of XMF
+* alone, because the discriminator returns the threshold current to vth
 XCF fx vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * 0.5 pF at fx sets the loop's dominant pole against the load on vth
 
