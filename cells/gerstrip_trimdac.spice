@@ -16,7 +16,7 @@ XMcascode ith vcas high vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2
 XMrefsink gate vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=6.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ copy of a unit sink
 XMrefload gate gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pfet_01v8_lvt L 4 gm/ID 9 table point (0.22 uA/um), a small Vdsat under the 1.2 V cascode gate at 1.62 V
 XMrefcopy vcas gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMrefload
-XMrefdiode vcas vcas stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two L 10 devices act as one of L 20, the nfet_01v8 L 4 gm/ID 3 table point taken to L 20
+XMrefdiode vcas vcas stack vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two L 10 devices act as one of L 20, between the nfet_01v8 L 4 gm/ID 3 and 4 table points taken to L 20
 XMrefstack stack vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a Vgs near 1.15 V that leaves the sinks 0.4 V; a single L 20 diode stalls the operating point
 
 * bit 0
