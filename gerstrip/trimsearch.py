@@ -10,9 +10,9 @@ from gerstrip.trim import TARGET_FC, TrimError, choose_code, ideal_code
 
 MEASURED_CODES = (0, 8, 15)
 DEFAULT_CODE = 8
-LOW_FC = 0.2
+LOW_FC = 0.05
 HIGH_FC = 2.4
-STEPS = 7
+STEPS = 8
 VOLTS_PER_FC = 0.01  # 100 fF calibration capacitor
 
 BENCH = """
