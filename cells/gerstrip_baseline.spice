@@ -36,9 +36,10 @@ XCI vss vc vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 
 * 1600 um2 of lvt gate, about 13 pF in inversion at vc near 0.8 V; referred to vss like the converter
 
 * correction sink
-XMN hold vc sn vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XRN sn vss vss sky130_fd_pr__res_high_po w=0.35 l=99.4
-* 100k, five times the device's 1/gm, so the sink's noise current is near that of 100k; 4.5 uA still fits under hold at ss, 105 C
+XMN hold vc sn vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRN sn vss vss sky130_fd_pr__res_high_po w=0.35 l=79.4
+* 80k, several times the device's 1/gm, so the sink's noise current is near that of 80k. The sink sits
+* under hold, which is lowest with fast transistors at 105 C, so it is wide for a small Vdsat.
 
 * fixed correction source
 XRP vdd sp vss sky130_fd_pr__res_high_po w=0.35 l=199.4

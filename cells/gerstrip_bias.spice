@@ -48,7 +48,7 @@ XMF fd vin vth vss sky130_fd_pr__nfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.5
 * an isolated p-well with the body at the source, have no body effect and hold both drains 0.1 V under
 * their gates, so the code, which moves fx by 0.4 V, leaves XMF's drain alone. Standard nfets here put
 * vin 0.12 V from vdd at ss, -40 C.
-XMS vth fx vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=5 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMS vth fx vss vss sky130_fd_pr__nfet_01v8 w=6 l=5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * long, so its Vgs holds fx high enough for the cascode at every corner; it carries the 20 uA of XMF
 * alone, because the discriminator returns the threshold current to vth
 XCF fx vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16

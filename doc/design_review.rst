@@ -37,14 +37,14 @@ row.
        impedance, so the model reads several points high.
      - model_crosstalk fails
      - The model solves the three-strip node equations with the fitted input impedance.
-     - Not built yet: the model and its bench are pending.
+     - Not built yet: the model and its bench are pending (``signoff/pending``).
    * - R4
      - The kit's resistor and MIM corners spread RC by 1.36 to 0.72, which moves the peaking time out
        of 18 to 30 ns.
      - peaking_time fails
-     - All three shaper poles use ``cap_var_lvt`` MOS capacitors, which move against the poly
-       resistors. Peaking time is measured from the pulse's charge centroid.
-     - ``xtalk`` at every corner; ``varactor`` prints the capacitance of one unit at 0.65 V at every
+     - All three shaper poles use MOS capacitors (pfet gates in accumulation, see D3), which track
+       the gate oxide, not the MIM corner. Peaking time is measured from the pulse's charge centroid.
+     - ``xtalk`` at every corner; ``moscap`` prints the capacitance of one unit at 0.65 V at every
        corner
    * - R5
      - Standard-threshold input and follower devices put the high-impedance node near the supply at
@@ -64,8 +64,10 @@ row.
        follower's pole above 1 GHz.
      - margin gone
      - The follower has its own 130 uA, and 100 fF at the high-impedance node slows the open loop.
+       That left 36 to 42 deg, so 1 pF of MIM now sits from ``in`` to ``vss``, which lowers the
+       feedback factor with the strip unbonded to about 0.2 at a cost of about 3 % of ENC.
      - ``loop`` prints ``preamp_open_pm_deg`` (project row ``preamp_open_phase_margin``, at least
-       50 deg); ``supply`` at tt
+       50 deg, also at both crossed corners); ``supply`` at tt
    * - C1
      - The corners cross passives against transistors in only one direction. Fast transistors with
        high resistance and capacitance can take the peaking time over 30 ns, and slow transistors with
