@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design by working concrete cases through it. Each failing case is kept
-here with its severity, the fix and the run that covers it. A run named here is a bench in
+The plan was reviewed before design by working concrete cases through it, and the changed plan was
+reviewed again, by reading, hand calculation and a few small runs, once the first channel worked.
+Each failing case is kept here with its severity, the fix and the run that covers it. A run named here is a bench in
 ``signoff/gerstrip.toml`` (the locked rows and the project rows) or ``signoff/gerstrip_crossings.toml``.
 "Open" means the covering run exists but its row is not met yet, and the row stands in
 ``signoff/pending``. Every figure in the table comes from the schematic, from the bench named in its
@@ -74,10 +75,11 @@ row.
        low passives can take it under 18 ns.
      - peaking_time fails at a crossing
      - Both crossings are corners of their own, run on the crosstalk bench.
-     - ``signoff/gerstrip_crossings.toml``: rows ``peaking_time_crossed`` and ``crosstalk_crossed`` at
-       ff, 1.62 V, 105 C with res and cap high, and at ss, 1.98 V, -40 C with res and cap low. Open:
-       the schematic gives 28.2 ns and 17.8 ns, so the low crossing misses by 0.2 ns. A miss here
-       counts toward the peaking-time select as a miss at a locked corner does.
+     - ``signoff/gerstrip_crossings.toml``, on the extracted core: ``xtalk`` (rows
+       ``peaking_time_crossed`` and ``crosstalk_crossed``), ``loop`` (every margin, the open-input one
+       too) and ``headroom`` at ff, 1.62 V, 105 C with res and cap high, and at ss, 1.98 V, -40 C with
+       res and cap low. Peaking time reads 29.5 and 18.2 ns, so both are met but the low side keeps
+       0.2 ns, under the 0.5 ns that would let the peaking-time select go (open, ``peaking_select``).
    * - D1
      - Shared bias lines close a loop from the second integrator's output back into the preamplifier
        through the gate capacitance of the loads. The first channel rang at 13 MHz and read 27 %
@@ -106,3 +108,122 @@ row.
      - enc fails
      - The preamplifier's injector and load gates have 300 kOhm filters with 7 pF and 3 pF.
      - ``noise`` at ss_hot and tt
+   * - F1
+     - On a fresh clone on another machine, numpy 2.5.5 fitted a slope of 8.0e-19 fC per code to a
+       flat threshold line, and the trim fit accepted any slope above zero.
+     - CI fails on another machine
+     - The fit refuses a slope under a quarter of the designed trim step, and every Python package is
+       pinned.
+     - ``tests/test_trim.py``; ``.ci/run`` on a fresh clone with an empty HOME
+   * - N1
+     - A ``.noise`` breakdown at ss_hot put 27.5 % of the output noise power in the holder's fixed
+       3.7 uA sink, 19.2 % in the preamplifier's input device, 15 % in integrator1's resistor at its
+       summing node and 9.7 % in the bias reference diode. ENC read 2797 e.
+     - enc fails
+     - A degenerated correction sink and source of about 2 uA (R9), 300 kOhm bias filters with poles
+       of 38 to 77 kHz, and integrator1's input network at half its impedance.
+     - ``noise`` at ss_hot (1961 e after the last holder change, ``signoff sim``; 1950 e in the
+       whole run) and tt (1677 e), which prints its five largest contributors
+   * - B1
+     - The holder closes a loop around both integrators whose margin was never measured.
+     - instability of the baseline
+     - A Tian probe at the holder's ``sense`` input.
+     - ``loop`` prints ``baseline_pm_deg``: 81.4 to 83.1 deg over the corners (row
+       ``baseline_phase_margin``), 81.9 and 83.0 deg at the crossed corners
+   * - B2
+     - At power-up the holder's integrating node starts at ``vss`` and its correction is a few
+       nanoamperes, so the baseline takes about a millisecond to settle.
+     - start-up too slow for a test
+     - A boost pair that pushes up to 3 uA into the integrating node while ``sense`` is far above
+       ``vbl``, turned off by a timer after 23 to 36 us.
+     - ``startup``: no wrong response after a 10 us ramp at any corner (row ``startup_errors``);
+       settling 34 to 60 us (stretch row ``startup_settling``, missed at ss_hot)
+   * - B3
+     - Review of the changed plan: the boost timer does not discharge on a supply dropout, so after a
+       100 us dropout the boost runs 6.5 us at tt and not at all at ss, -40 C, and a ramp slower than
+       about 25 us outlasts it (review's own runs of the timer).
+     - start-up slow after a dropout or a slow ramp
+     - None yet: a power-on reset for the timer is the fix proposed.
+     - Open (``boost_timer_reset`` in ``signoff/pending``); ``startup`` covers the 10 us ramp only
+   * - Z1
+     - ``Vshort`` and ``Vshortp`` in the bias cell were ideal sources inside the IP, which LVS refuses.
+     - the bias cell can't be drawn
+     - The nets are named instead.
+     - The bias cell's netlist; no bench can show it
+   * - R8
+     - Hysteresis of about 2.4 mV against about 19 mV rms of noise at ``sh2``.
+     - one hit counts several times
+     - While ``out`` is high, four of the ten threshold sink units move from the bottom of Rth to
+       ``vth``, so the hysteresis is 40 % of the threshold at every code and Ithr, about one noise
+       sigma at code 8.
+     - ``multipulse``: seeded input noise sized from ``.noise``, four hits at 2 fC and four at 1 fC,
+       no hit with a second pulse at any corner (row ``multiple_pulses``)
+   * - R8a
+     - Review of the changed plan: on the ``.noise`` spectrum, a comparator with 40 % hysteresis gives
+       a second pulse on 6.1 % of 2 fC hits at tt and 7.4 % at ss_hot (review's own model, 2621 hits),
+       and 84 to 90 % at code 0. Eight hits a corner can't show such a rate, and the bench's flat
+       input noise lacks the fast series noise.
+     - hits counted twice
+     - None yet: a release level tied to the baseline, or a re-arm hold-off, is the fix proposed.
+     - Open (``hysteresis_rate`` in ``signoff/pending``)
+   * - R9
+     - The holder's 3.7 uA sink on the unfiltered ``vbn`` was the largest noise source.
+     - enc fails
+     - An nfet sink degenerated by 80 kOhm against a 2.3 uA pfet source degenerated by 200 kOhm
+       with its gate filtered near 60 kHz. The range is -2.2 to +2.3 uA rather than a few tenths,
+       because 30 mismatch samples need about +/-1.3 uA (see M1).
+     - ``noise`` at ss_hot, as N1
+   * - R10
+     - The holder's 25:1 divider mismatch gave 0.155 fC of spread before trim.
+     - threshold_spread fails in production
+     - A pair of 40 um2 per side with lvt cascodes and a long mirror, no division.
+     - ``trim``, 30 samples: 0.080 fC before trim (row ``threshold_spread_before_trim``), 0.021 fC
+       after, ideal codes 5.1 to 10.6
+   * - R11
+     - The threshold current flowed out of ``vbl``, which moved 12.3 mV from code 0 to 15.
+     - trim scan reads wrong until the holder settles
+     - ``vth``, a flipped follower of the ``vbl`` branch, is the top of Rth, and the discriminator
+       returns a copy of the threshold current to it, so it carries no net current. ``vbl`` passes
+       100 kOhm and 1.7 pF.
+     - ``vblstep``: 0.08 to 0.14 mV over the corners (row ``vbl_step``)
+   * - R12
+     - The injector reference was one 0.5 x 0.5 um pfet whose sink left saturation at ss_cold.
+     - supply and Kv at ss_cold
+     - The reference is a 1.54/1 pfet_01v8_lvt and the injectors are pfet_01v8_lvt at L 1.
+     - ``headroom``, which now lists every bias sink and source and the holder's correction, and
+       finds the drawn blocks' devices in their extracted netlists by their nets: 102 mV at least
+       over the corners, 125 mV at least at the crossed corners (after the last holder change,
+       ``signoff sim``)
+   * - R13
+     - Review of the changed plan: at ff, 1.62 V, 105 C the discriminator's lvt pair keeps only 23 to
+       34 mV across it, so the trip moves 7.5 mV (about 0.15 fC) from the programmed threshold
+       (review's own DC run).
+     - threshold drifts about 2 codes from a room-temperature trim
+     - None yet: a pair whose source sits higher above its loads is the fix proposed.
+     - Open (``discriminator_pair_hot`` in ``signoff/pending``); ``threshold`` prints the untrimmed
+       threshold at code 8 at every locked corner (1.00 to 1.06 fC)
+   * - L1
+     - The drawn preamplifier couples 12.3 fF from ``fb`` to ``in``, 5 % on top of Cf, and the drawn
+       blocks add about 0.8 ns of peaking time.
+     - peaking time off centre
+     - The T-network capacitor unit was trimmed so that the extracted peaking time sits between the
+       crossed corners; Cf itself was not shrunk.
+     - ``xtalk`` on the extracted core at every corner (19.98 to 27.83 ns) and at the crossings
+   * - L2
+     - The headroom bench named devices inside the blocks, and a drawn block's extracted netlist
+       numbers its devices afresh, so every run of it voided.
+     - headroom unchecked on the extracted core
+     - The bench finds each device by its model and nets in the netlist being simulated.
+     - ``headroom``; ``tests/test_headroom.py``
+   * - L3
+     - The planted supply fault patched the preamplifier's schematic, which no bench reads once the
+       preamplifier is drawn, so the fault went uncaught.
+     - a fault that proves nothing
+     - The circuit fault is now a slip in integrator2, which stays a schematic.
+     - faults check of ``signoff/gerstrip.toml`` (row ``supply_current``)
+   * - M1
+     - A kit device with ``m=`` takes one mismatch draw for all its fingers, so the 32-finger input
+       device spreads like one 0.75 um2 finger.
+     - offsets pessimistic, holder range and noise larger than needed
+     - None: the pessimism is kept, and the holder is sized for it.
+     - ``trim``, 30 samples
