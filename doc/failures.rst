@@ -208,3 +208,54 @@ The first drawings of the preamplifier and integrator1 failed these checks of
 - In integrator1 two metal 3 via pads were under 0.3 um apart, a supply via pad was 0.045 um from a
   source stub on metal 2, and 0.30 um series bridges left 0.01 um metal 1 notches. The pads were
   moved, the stub dropped and the bridges widened to 0.34 um.
+
+Discriminator stalls and kicks the shaper
+-----------------------------------------
+
+The cross-coupled half-size loads held the pair's off side at 0.12 V between hits, and each hit had
+to recharge that node first: with one mismatch sample at tt, a 2.4 fC calibration pulse gave no
+output against a 1.7 fC threshold (hand-run transient). The cross-coupled devices were removed, the
+tail raised to 30 uA and the first inverter's trip lowered to about 0.5 V. The 52/0.5 lvt pair gave
+3.8 mV sigma of comparator offset over 20 seeds at tt, so it became 208/0.5 (2.05 mV). An
+intermediate 104/1 pair left the tail 101 mV at ss_cold, because lvt pfets at L 1 have a higher
+threshold. With the large pair wired straight to ``sh2``, the step of ``ref`` when ``out`` rose
+coupled into ``sh2`` (2.6 mV near the peak), which cut the peaking time at ff_cold from 19.5 to
+18.7 ns and integrator2's margin at tt from 68.4 to 64.4 deg. A 5.2 kOhm res_high_po now sits
+between ``sh2`` and the pair's gate.
+
+Trim DAC cascode and its gate
+-----------------------------
+
+With ``vbnc`` from the bias cell, the DAC's cascode read -22.8 mV of headroom at ss_hot once the
+threshold current was returned to ``vth``. The discriminator's sense diode now holds ``ith`` at
+0.75 V or more, and the DAC makes its own cascode gate with the switch under the cascode. A single
+0.42/20 diode for that gate left a node singular while the circuit was off, and the three-strip
+``xtalk`` bench lost its operating point at ss_hot and ss_cold. Two L 10 devices in series converge.
+
+Threshold replica mismatch
+--------------------------
+
+Even with no net current, the plain replica diodes for ``vbl`` and ``vth`` spread 14.6 mV sigma
+against each other (20 seeds at tt, hand-run), which is 0.29 fC, and eight of 30 trim samples had
+their code-0 edge below the search's 0.2 fC bracket. With the flipped follower the spread before
+trim is 0.080 fC over 30 samples, and the search now brackets from 0.05 fC with one more bisection
+step.
+
+Multipulse bench counted noise firings
+--------------------------------------
+
+The first multipulse bench counted every pulse within 100 ns of a hit. At tt a 1 fC hit counted two,
+the second 98 ns after the hit, when the hit's own signal was about 1 % of its peak. A trrandom
+stream can't be replayed in one run, so the bench now runs a second channel on the same noise without
+hits and subtracts its pulses.
+
+Holder and follower sinks at the hot crossing
+---------------------------------------------
+
+At ff, 1.62 V, 105 C with res and cap high, the headroom bench on the crossed corner read 23.6 mV
+on the holder's correction sink and 96 mV on the ``vth`` follower's sink (``signoff run
+signoff/gerstrip_crossings.toml``). ``hold`` is lowest there, and the follower's sink now carried the
+full 20 uA once the discriminator returned the threshold current. The correction sink became 6/2
+over 80 kOhm (was 2/2 over 100 kOhm) and the follower's sink 6/5 (was 1.5/5). The least margin at
+that corner became 125 mV, and ENC at ss_hot rose from 1950 to 1961 e (``signoff sim``, extracted
+core).
