@@ -11,56 +11,82 @@ and most of it comes from an injector, which leaves the cascode branch light and
 ```
            cal ──┤100 fF├──┐
  strip ── in ──────────────┴─► preamp ──► integrator1 ──► integrator2 ──┬──► discriminator ──► out
-  4 pF to backplane          RF 40k ‖ Cf 250f  T-network:    T-network:   │     ▲ ref = vbl - Rth·(Ithr + Itrim)
+  4 pF to backplane          RF 40k ‖ Cf 250f  T-network:    T-network:   │     ▲ ref = vth - Rth·(Ithr + Itrim)
   7 pF to each neighbour     (tau_f 10 ns)     tau_f, tau_i  tau_i        │     │
                                                    ▲                      │  trim[3:0] ─► trimdac
                                                    └── baseline holder ◄──┘
- iref, ithr ─► bias (mirrors, filtered per amplifier; vbl replica; Ithr mirror; calibration capacitor)
+ iref, ithr ─► bias (mirrors, filtered below 100 kHz; vbl and its follower vth; Ithr mirror; calibration capacitor)
 ```
 
 The strip collects holes, so a hit is positive charge into `in`. The preamplifier and both
 integrators invert, so the shaper output (`sh2`) falls from its baseline `vbl` by about 44 mV per fC,
 and the discriminator's output is high while `sh2` is below its reference. The baseline holder keeps
-`sh2` at `vbl` with a loop time constant of about 30 us.
+`sh2` at `vbl` with a loop time constant of about 5 us. The threshold hangs from `vth`, a follower of
+`vbl` to which the discriminator returns the threshold current, so a code or Ithr change leaves the
+held baseline alone. While `out` is high the threshold drops to 60 % of itself, which gives a
+hysteresis that tracks the threshold.
 
 ## Results
 
-Every figure below comes from the schematic (SPICE netlists of the cells with estimated wire loads),
-from one run of `signoff run signoff/gerstrip.toml` and `signoff run signoff/gerstrip_crossings.toml`
-on this commit. Nothing is drawn or extracted yet, and the Python model does not exist yet.
+The preamplifier and integrator1 are drawn (`layout/`, pictures in `doc/`), and every channel bench
+simulates their netlists extracted by Magic, with the other five blocks as schematics with estimated
+wire loads. The "Extracted core" column comes from one run of `make check` (`.ci/run` in a fresh
+clone) on this commit. Note that signoff labels these figures "on the schematic", because five blocks
+are still schematics; its notes list which blocks were extracted. The "Schematic" column comes from
+`signoff sim signoff/gerstrip.toml BENCH --schematic` on the same netlists, for the benches that the
+drawn blocks touch most. The Python model does not exist yet.
 
-| Row | Limit | Result (schematic) | Worst corner | Status |
+| Row | Limit | Extracted core, worst (corner) | Schematic, worst | Status |
 |---|---|---|---|---|
-| Crosstalk, 2 fC | at most 15 % | 8.17 % at tt, 7.79 to 9.54 % over the corners | ff_cold | met |
-| Crosstalk, stretch | at most 8 % | 9.54 % | ff_cold | missed (stretch) |
-| Peaking time from the charge centroid | 18 to 30 ns | 22.6 ns at tt, 19.5 to 26.3 ns over the corners | ff_cold | met |
-| Pulse errors, three strips, 2 fC | 0 | 0 at every corner |  | met |
-| Wrong responses, whole-channel sequence | 0 | 0 | tt | met |
-| Preamplifier phase margin, sensor load | at least 50 deg | 100 deg at tt, 97 deg worst | ss_hot | met |
-| Integrator1 phase margin | at least 50 deg | 65 deg at tt, 64.8 deg worst | ss_cold | met |
-| Integrator2 phase margin | at least 50 deg | 68 deg at tt, 67.2 deg worst | ss_hot | met |
-| ENC (.noise estimate) | at most 2200 e | 2797 e | ss_hot | missed, pending |
-| ENC, stretch | at most 1500 e | 2470 e | tt | missed (stretch) |
-| Linearity 0.5 to 8 fC | within 5 % | 1.17 % | ss_cold | met |
-| Threshold spread after trim (30 samples) | at most 0.07 fC rms | 0.016 fC | tt | met |
-| Trim code needed (30 samples) | -0.5 to 15.5 | 2.9 to 13.7 | tt | met |
-| Threshold spread before trim (30 samples) | reported | 0.155 fC rms | tt | reported |
-| Supply current, one channel | at most 1.5 mA | 1.395 mA | tt | met |
-| Model crosstalk against transistors | within 3 pp | no model yet |  | pending |
-| Preamplifier Kv (project) | at least 150 | 211 at tt, 170 worst | ff_cold | met |
-| Least headroom (project) | at least 100 mV | 122 mV at tt, 10 mV worst | ss_hot | missed, pending |
-| Preamplifier margin, input open (project) | at least 50 deg | 38 deg at tt, 36 deg worst | ss_hot | missed, pending |
-| Peaking time at crossed corners (project) | 18 to 30 ns | 28.2 ns and 17.8 ns | ss, 1.98 V, -40 C, res and cap low | missed, pending |
-| Crosstalk at crossed corners (project) | at most 15 % | 9.56 % and 7.50 % |  | met |
+| Crosstalk, 2 fC | at most 15 % | 9.95 % (ff_cold), 8.70 % at tt | 9.66 % (ff_cold) | met |
+| Crosstalk, stretch | at most 8 % | 9.95 % | 9.66 % | missed (stretch) |
+| Peaking time from the charge centroid | 18 to 30 ns | 19.98 to 27.88 ns, 23.43 ns at tt | 19.38 to 27.23 ns | met |
+| Pulse errors, three strips, 2 fC | 0 | 0 at every corner | 0 | met |
+| Wrong responses, whole-channel sequence | 0 | 0 (tt) | not run | met |
+| Preamplifier phase margin, sensor load | at least 50 deg | 101.1 deg (ss_hot) | 98.4 deg | met |
+| Integrator1 phase margin | at least 50 deg | 72.6 deg (ss_hot) | 73.6 deg | met |
+| Integrator2 phase margin | at least 50 deg | 65.5 deg (ss_hot) | 65.5 deg | met |
+| Baseline holder phase margin | at least 50 deg | 78.9 deg (ff_cold) | 79.2 deg | met |
+| ENC (.noise estimate) | at most 2200 e at ss_hot | 1961 e | 1959 e | met |
+| ENC, stretch | at most 1500 e at tt | 1686 e | not run | missed (stretch) |
+| Linearity 0.5 to 8 fC | within 5 % at ss_cold | 1.32 % | not run | met |
+| Threshold spread after trim (30 samples, tt) | at most 0.07 fC rms | 0.020 fC | not run | met |
+| Trim code needed (30 samples, tt) | -0.5 to 15.5 | 5.08 to 10.56 | not run | met |
+| Threshold spread before trim (30 samples, tt) | reported; project row at most 0.10 fC | 0.080 fC | not run | met |
+| Supply current, one channel | at most 1.5 mA at tt | 1.448 mA | not run | met |
+| Model crosstalk against transistors | within 3 pp | no model yet | | pending |
+| Preamplifier open-input margin (project) | at least 50 deg | 55.2 deg (ss_hot) | 54.9 deg | met |
+| Preamplifier Kv (project) | at least 150 | 168.4 (ff_cold) | 169.0 | met |
+| Least headroom, trim code 15 (project) | at least 100 mV | 102 mV (ss_cold) | not run | met |
+| Baseline move on a code step (project) | under 1 mV | 0.14 mV (ss_hot) | not run | met |
+| Wrong responses after power-up (project) | 0 | 0 at every corner | not run | met |
+| Settling after power-up (project, stretch) | at most 50 us | 59.0 us (ss_hot), 29 to 41 us elsewhere | not run | missed (stretch) |
+| Hits with a second pulse under noise (project) | 0 | 0 at every corner | not run | met |
+| Threshold at code 8, untrimmed (project, reported) | none | 1.00 to 1.07 fC | not run | reported |
 
-The rows that are not met are listed with their reasons in `signoff/pending`, which `make check`
-prints at its end.
+At the crossed corners (`signoff/gerstrip_crossings.toml`, extracted core, same run), the peaking
+time is 29.53 ns with fast transistors and slow passives at 1.62 V and 105 C, and 18.23 ns with slow
+transistors and fast passives at 1.98 V and -40 C. Crosstalk is 10.03 % and 7.51 %, the least loop
+margin 54.6 deg (open input), the holder's margin at least 79.5 deg, and the least headroom 125.5 mV.
+Every crossed row is met, but the low crossing keeps only 0.2 ns of peaking margin, so the
+peaking-time select is still listed.
+
+The drawn blocks pass their own configurations (SIGNOFF PASS, zero DRC errors, LVS match):
+
+| Block | Area | Loop margin, extracted, worst corner |
+|---|---|---|
+| `gerstrip_preamp` | 6519 um2 | 101.1 deg (ss_hot), sensor load |
+| `gerstrip_integrator1` | 3962 um2 | 72.6 deg (ss_hot), driven by the preamplifier, loaded by integrator2 |
+
+The rows and items that are not met or not built are listed with their reasons in
+`signoff/pending`, which `make check` prints at its end. The whole of `.ci/run` took 9 min 52 s on
+8 cores.
 
 ## Pins
 
 | Pin | Kind | Level |
 |---|---|---|
-| `in` | analog input | strip, positive charge, DC about 0.62 V at tt |
+| `in` | analog input | strip, positive charge, DC about 0.62 V at tt, 1 pF to `vss` inside |
 | `cal` | analog input | voltage step into 100 fF, 10 mV per fC |
 | `out` | CMOS output | high while the shaper is past threshold |
 | `trim3..trim0` | CMOS inputs | static trim code, 0 to 15; a higher code raises the threshold |
@@ -88,7 +114,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `
 
 `signoff/gerstrip.limits.toml` is a locked copy of the specification's rows and corners and is never
 edited here. `signoff/gerstrip_crossings.toml` holds the project's own rows at two corners that cross
-the passives against the transistors.
+the passives against the transistors. `signoff/gerstrip_preamp.toml` and
+`signoff/gerstrip_integrator1.toml` sign off the drawn blocks (DRC, LVS, extraction and their loop
+margin).
 
 ## Layout of the project
 
@@ -96,7 +124,8 @@ the passives against the transistors.
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the top `gerstrip_channel` that the benches include |
 | `benches/` | ngspice testbenches, one per figure group |
-| `gerstrip/` | product code: the crosstalk measurement, the sequence check and the trim procedure |
+| `gerstrip/` | product code: the crosstalk measurement, the sequence check, the trim procedure, the noise ranking and the headroom search |
+| `layout/` | gdstk scripts of the drawn blocks and their picture generator |
 | `tables/` | generated gm/ID and inverter delay tables |
 | `tests/` | unit tests, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
 | `doc/` | the design review table and the design failures |
