@@ -1,10 +1,12 @@
 Design failures
 ===============
 
-Each entry is a failure met while designing the channel, its cause and its fix. Every figure comes
-from the schematic: from ``signoff sim signoff/gerstrip.toml BENCH --corner CORNER`` at tt unless
-another corner is named, and the mismatch figures from the 30 samples of
-``signoff run signoff/gerstrip.toml``.
+Each entry is a failure met while designing the channel, its cause and its fix. Unless an entry
+says otherwise, a figure comes from ``signoff sim signoff/gerstrip.toml BENCH --corner CORNER`` at tt
+(or the corner named), and the mismatch figures from the 30 samples of the trim bench. Entries up to
+"Preamplifier unstable with the input open" are on the schematic. Later entries are on the schematic
+until the layout entries, and on the extracted preamplifier and integrator1 after them; a few
+figures come from hand-run decks, and say so.
 
 Shared bias lines ring
 ----------------------
