@@ -283,3 +283,20 @@ def supply_stubs(cell, mos, columns, rail_y):
     for column in columns:
         wire(cell, "m2", [(column, mos.source_y), (column, rail_y)])
         via(cell, column, rail_y, "m1", "m2")
+
+
+def isolated_follower(cell, dnw_x0, follower):
+    """Follower in a p-well over deep n-well, ringed by a p-tap and an n-well guard."""
+    dnw_y0, dnw_y1 = 10.6, 20.6
+    ring_x0 = dnw_x0 + 1.03 + 0.4
+    xmf = Mos(cell, ring_x0 + 0.34 + 0.6, 13.3, *follower)
+    ring_x1 = xmf.x1 + 0.6 + 0.34
+    dnw_x1 = ring_x1 + 0.4 + 1.03
+    rect(cell, "dnwell", dnw_x0, dnw_y0, dnw_x1, dnw_y1)
+    rect(cell, "nwell", dnw_x0 - 0.4, dnw_y0 - 0.4, dnw_x1 + 0.4, dnw_y0 + 1.03)
+    rect(cell, "nwell", dnw_x0 - 0.4, dnw_y1 - 1.03, dnw_x1 + 0.4, dnw_y1 + 0.4)
+    rect(cell, "nwell", dnw_x0 - 0.4, dnw_y0 - 0.4, dnw_x0 + 1.03, dnw_y1 + 0.4)
+    rect(cell, "nwell", dnw_x1 - 1.03, dnw_y0 - 0.4, dnw_x1 + 0.4, dnw_y1 + 0.4)
+    tap_ring(cell, "ptap", ring_x0, 12.03, ring_x1, 19.17)
+    tap(cell, "ntap", dnw_x0 + 0.5, 20.0, dnw_x1 - 0.4, 20.34)
+    return xmf, dnw_x0, ring_x0

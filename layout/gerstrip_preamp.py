@@ -5,8 +5,8 @@ import sys
 
 import gdstk
 
-from devices import (Mim, Mos, Resistors, join_segments, label, rect, supply_stubs, tap,
-                     tap_ring, tie_dummy, via, wire)
+from devices import (Mim, Mos, Resistors, isolated_follower, join_segments, label, rect,
+                     supply_stubs, tap, tie_dummy, via, wire)
 
 CELL = "gerstrip_preamp"
 
@@ -63,19 +63,7 @@ def build():
     rect(cell, "nwell", xmi.x0 - 0.5, 10.6, well_right, 25.2)
 
     # isolate the follower in a p-well over deep n-well
-    dnw_x0, dnw_y0 = well_right + 0.4, 10.6
-    ring_x0 = dnw_x0 + 1.03 + 0.4
-    xmf = Mos(cell, ring_x0 + 0.34 + 0.6, 13.3, *FOLLOWER)
-    ring_x1 = xmf.x1 + 0.6 + 0.34
-    dnw_x1 = ring_x1 + 0.4 + 1.03
-    dnw_y1 = 20.6
-    rect(cell, "dnwell", dnw_x0, dnw_y0, dnw_x1, dnw_y1)
-    rect(cell, "nwell", dnw_x0 - 0.4, dnw_y0 - 0.4, dnw_x1 + 0.4, dnw_y0 + 1.03)
-    rect(cell, "nwell", dnw_x0 - 0.4, dnw_y1 - 1.03, dnw_x1 + 0.4, dnw_y1 + 0.4)
-    rect(cell, "nwell", dnw_x0 - 0.4, dnw_y0 - 0.4, dnw_x0 + 1.03, dnw_y1 + 0.4)
-    rect(cell, "nwell", dnw_x1 - 1.03, dnw_y0 - 0.4, dnw_x1 + 0.4, dnw_y1 + 0.4)
-    tap_ring(cell, "ptap", ring_x0, 12.03, ring_x1, 19.17)
-    tap(cell, "ntap", dnw_x0 + 0.5, 20.0, dnw_x1 - 0.4, 20.34)
+    xmf, dnw_x0, ring_x0 = isolated_follower(cell, well_right + 0.4, FOLLOWER)
 
     # place the bias filter resistors
     bank = Resistors(cell, 20.0, 29.8, [FILTER_RES_C[0]] + FILTER_RES_I + FILTER_RES_P
