@@ -1,5 +1,8 @@
 # SKY130 device drawing for gdstk
 
+import os
+import sys
+
 import gdstk
 
 LAYERS = {
@@ -41,23 +44,23 @@ def box(cell, layer, x, y, width, height):
     rect(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
-def cut_row(cell, layer, x0, x1, y, size, space, margin):
-    """Cuts of one size centred on y, spread evenly between x0 and x1 with margin at each end."""
-    span = x1 - x0 - 2 * margin
+def spread(start, end, size, space, margin):
+    """Centres of cuts of one size spread evenly between start and end, with margin at each end."""
+    span = end - start - 2 * margin
     count = max(1, int((span - size) // (size + space)) + 1)
     pitch = (span - size) / (count - 1) if count > 1 else 0
-    start = x0 + margin + size / 2 if count > 1 else (x0 + x1) / 2
-    for index in range(count):
-        box(cell, layer, snap(start + index * pitch), y, size, size)
+    first = start + margin + size / 2 if count > 1 else (start + end) / 2
+    return [snap(first + index * pitch) for index in range(count)]
+
+
+def cut_row(cell, layer, x0, x1, y, size, space, margin):
+    for x in spread(x0, x1, size, space, margin):
+        box(cell, layer, x, y, size, size)
 
 
 def cut_column(cell, layer, x, y0, y1, size, space, margin):
-    span = y1 - y0 - 2 * margin
-    count = max(1, int((span - size) // (size + space)) + 1)
-    pitch = (span - size) / (count - 1) if count > 1 else 0
-    start = y0 + margin + size / 2 if count > 1 else (y0 + y1) / 2
-    for index in range(count):
-        box(cell, layer, x, snap(start + index * pitch), size, size)
+    for y in spread(y0, y1, size, space, margin):
+        box(cell, layer, x, y, size, size)
 
 
 def via(cell, x, y, bottom, top):
@@ -300,3 +303,12 @@ def isolated_follower(cell, dnw_x0, follower):
     tap_ring(cell, "ptap", ring_x0, 12.03, ring_x1, 19.17)
     tap(cell, "ntap", dnw_x0 + 0.5, 20.0, dnw_x1 - 0.4, 20.34)
     return xmf, dnw_x0, ring_x0
+
+
+def write(build, cell_name):
+    """Write the library that build() returns to the path given, or to build/gds."""
+    output = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "gds", cell_name + ".gds")
+    os.makedirs(os.path.dirname(output), exist_ok=True)
+    print(f"write {output}")
+    build().write_gds(output)
+    return 0

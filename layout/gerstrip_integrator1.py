@@ -1,12 +1,11 @@
 # gerstrip first integrator layout
 
-import os
 import sys
 
 import gdstk
 
 from devices import (Mim, Mos, Resistors, isolated_follower, join_segments, label, rect,
-                     supply_stubs, tap, tie_dummy, via, wire)
+                     supply_stubs, tap, tie_dummy, via, wire, write)
 
 CELL = "gerstrip_integrator1"
 
@@ -249,13 +248,5 @@ def build():
     return library
 
 
-def main():
-    output = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "gds", CELL + ".gds")
-    os.makedirs(os.path.dirname(output), exist_ok=True)
-    print(f"write {output}")
-    build().write_gds(output)
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(write(build, CELL))
