@@ -2,9 +2,10 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from gerstrip.ngspice import SimulationError, run, signoff_netlist
 
 KIT_MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt)?$")
 
@@ -107,8 +108,6 @@ def probes(netlist_text, cells_dir):
 
 
 def write_deck(path, names, root):
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     lines = [".control", "set num_threads=1", "op", "let least = 10"]
     for label, name in names:
         lines += [f"let margin = abs(@{name}[vds]) - abs(@{name}[vdsat])",
@@ -116,7 +115,7 @@ def write_deck(path, names, root):
                   f'echo "margin {label} $&margin_mv"',
                   "if margin < least", "  let least = margin", "end"]
     lines += ["let headroom_mv = least*1000", 'echo "least $&headroom_mv"', ".endc", ".end"]
-    path.write_text("gerstrip DC headroom\n" + header + "\n" + netlist + BENCH.format(root=root)
+    path.write_text("gerstrip DC headroom\n" + signoff_netlist() + BENCH.format(root=root)
                     + "\n".join(lines) + "\n")
 
 
@@ -138,13 +137,8 @@ def main():
         deck = workdir / "headroom.sp"
         write_deck(deck, names, root)
         print(f"# operating point with {len(names)} devices", flush=True)
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        (workdir / "headroom.log").write_text(log)
-        if result.returncode != 0 or re.search(r"^Error", log, re.MULTILINE):
-            raise HeadroomError(f"ngspice failed on {deck}, see headroom.log")
-        margins = parse_margins(log, names)
-    except (KeyError, OSError, ValueError, HeadroomError) as error:
+        margins = parse_margins(run(deck), names)
+    except (KeyError, OSError, ValueError, HeadroomError, SimulationError) as error:
         print(f"headroom: error: {error}", file=sys.stderr)
         return 1
 

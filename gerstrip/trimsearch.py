@@ -2,10 +2,10 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+from gerstrip.ngspice import SimulationError, run, signoff_netlist
 from gerstrip.trim import TARGET_FC, TrimError, choose_code, ideal_code
 
 MEASURED_CODES = (0, 8, 15)
@@ -87,8 +87,6 @@ def code_bits(code, vdd):
 
 
 def write_deck(path, codes, vdd):
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     root = Path.cwd()
     searches = []
     for code in codes:
@@ -96,7 +94,7 @@ def write_deck(path, codes, vdd):
                                       steps=" ".join(str(step) for step in range(STEPS)),
                                       half=vdd / 2, **code_bits(code, vdd)))
     control = ".control\nset num_threads=1\nsave v(out)\n" + "".join(searches) + ".endc\n.end\n"
-    path.write_text("gerstrip threshold-edge search\n" + header + "\n" + netlist + BENCH.format(root=root)
+    path.write_text("gerstrip threshold-edge search\n" + signoff_netlist() + BENCH.format(root=root)
                     + control)
 
 
@@ -120,12 +118,7 @@ def search(codes, vdd, workdir, name):
     deck = workdir / f"{name}.sp"
     write_deck(deck, codes, vdd)
     print(f"# searching codes {', '.join(map(str, codes))}", flush=True)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (workdir / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^Error", log, re.MULTILINE):
-        raise SearchError(f"ngspice failed on {deck}, see {name}.log")
-    return parse_edges(log, codes, vdd)
+    return parse_edges(run(deck), codes, vdd)
 
 
 def threshold_at_default_code():
@@ -134,7 +127,7 @@ def threshold_at_default_code():
         vdd = float(os.environ["SIGNOFF_VDD"])
         workdir = Path(os.environ["SIGNOFF_DIR"])
         edge = search((DEFAULT_CODE,), vdd, workdir, "threshold")[DEFAULT_CODE]
-    except (KeyError, ValueError, OSError, SearchError) as error:
+    except (KeyError, ValueError, OSError, SearchError, SimulationError) as error:
         print(f"trimsearch: error: {error}", file=sys.stderr)
         return 1
 
@@ -157,7 +150,7 @@ def main():
         thresholds = [edges[code] for code in codes]
         code = choose_code(codes, thresholds)
         trimmed = search((code,), vdd, workdir, "trimmed")[code]
-    except (KeyError, ValueError, OSError, SearchError, TrimError) as error:
+    except (KeyError, ValueError, OSError, SearchError, SimulationError, TrimError) as error:
         print(f"trimsearch: error: {error}", file=sys.stderr)
         return 1
 
