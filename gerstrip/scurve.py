@@ -121,7 +121,10 @@ def probit(x, hits, injections, pedestal):
         weight = injections * density ** 2 / np.maximum(probability * signal * above, 1e-300)
         residual = (fraction - probability) / np.maximum(density, 1e-300)
         information = design.T @ (weight[:, None] * design)
-        step = np.linalg.solve(information, design.T @ (weight * residual))
+        try:
+            step = np.linalg.solve(information, design.T @ (weight * residual))
+        except np.linalg.LinAlgError:
+            raise SCurveError("the fit lost every point in the tails of the erf") from None
 
         # Halve the step until the likelihood does not fall
         scale = 1.0
