@@ -439,11 +439,11 @@ def report(result):
     parameters = result.parameters
     inside, with_code = result.inside_range
     fits = [fit for item in result.scans for fit in item.fits if fit]
-    near = sum(item.near for item in result.scans)
-    multiple = sum(item.multiple for item in result.scans)
     over = sum(fit.over_points for fit in fits)
     points = sum(fit.points for fit in fits)
-    trimmed = np.isfinite(result.trimmed)
+    last = result.scans[-1]
+    width = mean(last.fitted("width"))
+    trimmed = int(np.count_nonzero(np.isfinite(result.trimmed)))
     two_codes = int(np.count_nonzero(np.isfinite(result.ideal_codes)
                                      & ~np.all(np.isfinite(result.midpoints), axis=1)))
     lines = [
@@ -451,13 +451,28 @@ def report(result):
         f"spread_before_fc = {result.spread_before_fc:.4f}",
         f"spread_after_fc = {result.spread_after_fc:.4f}",
         f"inside_range_share = {share(inside, with_code):.4f}",
-        f"trimmed_channels = {int(np.count_nonzero(trimmed))}",
-        f"width_fc = {mean([fit.width for fit in fits]):.4f}",
+        f"width_fc = {width:.4f}",
         f"noise_fc = {parameters.noise_fc:.4f}",
-        f"multiple_pulse_share = {share(multiple, near):.5f}",
+        f"multiple_pulse_share = {share(last.multiple, last.near):.5f}",
         f"over_injections_share = {share(over, points):.5f}",
         f"failed_fits = {sum(fit is None for item in result.scans for fit in item.fits)}",
-        f"untrimmed_channels = {result.channels - int(np.count_nonzero(trimmed))}",
+        f"untrimmed_channels = {result.channels - trimmed}",
+        f"# 50 % points before trim, rms {result.spread_before_fc:.4f} fC about their mean at code {DEFAULT_CODE}",
+        f"# 50 % points after trim, rms {result.spread_after_fc:.4f} fC about {TARGET_FC} fC at the chosen codes",
+        f"# {inside} of {with_code} channels need a code from -0.5 to {CODES - 0.5}, {two_codes} of them "
+        "found from two codes",
+    ]
+    chosen = result.chosen_codes[result.chosen_codes >= 0]
+    if chosen.size:
+        histogram = np.bincount(chosen, minlength=CODES)
+        lines.append(f"# channels at codes 0 to {CODES - 1}: {' '.join(map(str, histogram))}")
+    lines += [
+        f"# at the chosen codes the mean S-curve width is {width:.4f} fC against {parameters.noise_fc:.4f} fC of "
+        f"noise ({parameters.enc_e:.0f} e)",
+        f"# at the chosen codes {last.multiple} of {last.near} injections within one noise sigma of the "
+        "threshold gave more than one pulse",
+        f"# {over} of {points} fitted points counted more pulses than injections",
+        "# occupancy is the share of injections without charge that fire, threshold the model's own without noise",
         "# scan         channels  fitted  occupancy  50 % point  width   threshold  multiple pulses",
     ]
     for item in result.scans:
@@ -466,23 +481,6 @@ def report(result):
                      f"{mean(occupancy):>9.4f}  {mean(item.fitted('midpoint')):>10.4f}  "
                      f"{mean(item.fitted('width')):>5.4f}  {mean(item.thresholds):>9.4f}  "
                      f"{item.multiple:>6} of {item.near}")
-    lines += [
-        f"# occupancy is the share of injections without charge that fire, threshold the model's own without noise",
-        f"# threshold rms {result.spread_before_fc:.4f} fC at code {DEFAULT_CODE}, "
-        f"{result.spread_after_fc:.4f} fC about {TARGET_FC} fC at the chosen codes",
-        f"# {inside} of {with_code} channels need a code from -0.5 to {CODES - 0.5}, "
-        f"{two_codes} of them from two codes",
-    ]
-    chosen = result.chosen_codes[result.chosen_codes >= 0]
-    if chosen.size:
-        histogram = np.bincount(chosen, minlength=CODES)
-        lines.append(f"# chosen codes 0 to {CODES - 1}: {' '.join(map(str, histogram))}")
-    lines += [
-        f"# mean S-curve width {mean([fit.width for fit in fits]):.4f} fC against {parameters.noise_fc:.4f} fC "
-        f"of noise ({parameters.enc_e:.0f} e)",
-        f"# {multiple} of {near} injections within one noise sigma of the threshold gave more than one pulse",
-        f"# {over} of {points} fitted points counted more pulses than injections",
-    ]
     lines += failure_lines(result.failures)
     return lines
 
@@ -494,7 +492,7 @@ def failure_lines(failures, width=100):
         groups.setdefault(failure.reason, []).append(failure.channel)
     lines = []
     for reason, channels in groups.items():
-        lines.append(f"# failed, {reason}: {len(channels)} channels")
+        lines.append(f"# failed, {reason}: {len(channels)} channel{'' if len(channels) == 1 else 's'}")
         line = "#  "
         for channel in channels:
             if len(line) + len(str(channel)) + 1 > width:

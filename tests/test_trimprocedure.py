@@ -189,7 +189,7 @@ def test_every_failed_channel_is_listed_under_its_reason(order):
     lines = failure_lines([Failure(channel, reasons[channel]) for channel in order])
     text = "\n".join(lines)
     assert "# failed, code 0: in the noise: 2 channels" in text
-    assert "# failed, trim: slope: 1 channels" in text
+    assert "# failed, trim: slope: 1 channel" in lines
     noise = lines[lines.index("# failed, code 0: in the noise: 2 channels") + 1].split()[1:]
     assert sorted(map(int, noise)) == [3, 17]
 
