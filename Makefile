@@ -12,7 +12,7 @@ GDS := $(BLOCKS:%=build/gds/%.gds)
 PICTURES := $(BLOCKS:%=doc/%.png)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: run check test signoff tables layout pictures clean
+.PHONY: run check test signoff tables layout pictures trim-procedure clean
 
 # three-strip channel at tt: crosstalk, peaking time and pulse counts
 run: $(VENV)/.done
@@ -47,6 +47,10 @@ $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
+
+# tester's trim procedure on 1000 noisy model channels, from the sign-off run's figures
+trim-procedure: $(VENV)/.done
+	$(PYTHON) -m gerstrip.trimprocedure --channels 1000 --seed 1 --output doc/results/trim_procedure.txt
 
 # regenerate the gm/ID and inverter delay tables
 tables:

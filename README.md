@@ -105,6 +105,13 @@ make pictures # render both layouts to doc/ with the klayout module
 
 `make tables` regenerates the gm/ID and inverter delay tables in `tables/` with `tools/gmid.py`.
 
+`make trim-procedure` runs the tester's trim procedure on 1000 noisy model channels and writes its
+printout to `doc/results/trim_procedure.txt`. It reads the ENC, the peaking time and the 30 samples'
+threshold edges at tt from a finished sign-off run in `build/signoff/gerstrip`, so run `make
+signoff` first. Each channel is scanned in charge at codes 0, 8 and 15, the code for 1.0 fC is
+taken from the fitted 50 % points, and a last S-curve is taken at that code. Add `--csv DIR` to
+`python3 -m gerstrip.trimprocedure` for the per-channel table and a few S-curves.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It
@@ -124,8 +131,8 @@ margin).
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the top `gerstrip_channel` that the benches include |
 | `benches/` | ngspice testbenches, one per figure group |
-| `gerstrip/` | product code: the crosstalk measurement, the sequence check, the trim procedure, the noise ranking and the headroom search |
+| `gerstrip/` | product code: the crosstalk measurement, the sequence check, the trim procedure and its S-curve fitter, the noise ranking and the headroom search |
 | `layout/` | gdstk scripts of the drawn blocks and their picture generator |
 | `tables/` | generated gm/ID and inverter delay tables |
 | `tests/` | unit tests, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
-| `doc/` | the design review table and the design failures |
+| `doc/` | the design review table, the design failures and generated results (`doc/results/`) |
