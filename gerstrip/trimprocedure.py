@@ -127,7 +127,7 @@ def read_parameters(folder):
     enc = read_value(values, "enc_stretch", CORNER, "e")
     peaking = read_value(values, "peaking_time", CORNER, "ns")
 
-    # Edges of the mismatch samples
+    # Read the mismatch samples' edges
     logs = []
     trim = folder / "spec" / "trim"
     for sample in trim.glob("tt_sample_*"):
@@ -170,18 +170,18 @@ class Shaper:
         window_ns = WINDOW_PEAKING_TIMES * peaking_ns if window_ns is None else window_ns
         self.times = np.arange(0.0, window_ns, step_ns)
 
-        # Unit pulse, peak 1 per fC at twice tau
+        # Scale the pulse to 1 per fC at its peak, twice tau
         ratio = self.times / tau
         self.pulse = 0.5 * ratio ** 2 * np.exp(-ratio) / (2 * math.exp(-2))
 
-        # White noise through three lags, output tau d/dt of the last: s tau / (1 + s tau)^3
+        # Shape white noise by s tau / (1 + s tau)^3, three lags and a derivative
         drift = (np.eye(3, k=-1) - np.eye(3)) / tau
         source = np.array([[1 / tau], [0.0], [0.0]])
         self.output = np.array([0.0, 1.0, -1.0])
         stationary = lyapunov(drift, source @ source.T)
         gain = noise_fc / math.sqrt(self.output @ stationary @ self.output)
 
-        # Exact step of the state and the covariance of its increment
+        # Step the state exactly, with the covariance of its increment
         lag = step_ns / tau
         self.transition = math.exp(-lag) * np.array([[1, 0, 0], [lag, 1, 0], [lag ** 2 / 2, lag, 1]])
         increment = stationary - self.transition @ stationary @ self.transition.T
@@ -276,7 +276,7 @@ class Scan:
         return np.array([getattr(fit, name) if fit else np.nan for fit in self.fits])
 
 
-def scan(label, shaper, channels, codes, thresholds, charges, injections, noise_fc, rng, failures):
+def scan(label, shaper, channels, codes, thresholds, charges, injections, noise_fc, rng, failures, chosen=False):
     """Pulse counts (channels by charges) and fits of one charge scan."""
     counts = np.zeros((thresholds.size, charges.size), dtype=np.int64)
     near = multiple = 0
@@ -289,7 +289,7 @@ def scan(label, shaper, channels, codes, thresholds, charges, injections, noise_
         pulses = count_pulses(shaper, row_charges, row_thresholds, rng)
         counts[first:last] = pulses.reshape(last - first, charges.size, injections).sum(axis=2)
 
-        # Injections within one noise sigma of the threshold
+        # Count second pulses within one noise sigma of the threshold
         close = np.abs(row_charges - row_thresholds) <= noise_fc
         near += int(np.count_nonzero(close))
         multiple += int(np.count_nonzero(close & (pulses > 1)))
@@ -303,7 +303,7 @@ def scan(label, shaper, channels, codes, thresholds, charges, injections, noise_
                                          "charge fire")
             fit = scurve.fit(charges[1:], counts[row, 1:], injections, pedestal=occupancy)
         except scurve.SCurveError as error:
-            failures.append(Failure(int(channel), f"code {code}: {error}"))
+            failures.append(Failure(int(channel), f"{'chosen ' if chosen else ''}code {code}: {error}"))
             fit = None
         result.fits.append(fit)
     return result
@@ -393,14 +393,14 @@ def run(parameters, channels=CHANNELS, seed=SEED, points=POINTS, injections=INJE
     failures = []
     scans = []
 
-    # Scans at the measured codes
+    # Scan the measured codes
     for code in MEASURED_CODES:
         progress(f"# scanning code {code}, {channels} channels")
         codes = np.full(channels, code)
         scans.append(scan(f"code {code}", shaper, everyone, codes, model.threshold(codes), charges, injections,
                           parameters.noise_fc, rng, failures))
 
-    # Codes from the line through every fitted 50 % point
+    # Choose codes from the line through the fitted 50 % points
     midpoints = np.column_stack([item.fitted("midpoint") for item in scans])
     ideal = np.full(channels, np.nan)
     chosen = np.full(channels, -1)
@@ -409,17 +409,17 @@ def run(parameters, channels=CHANNELS, seed=SEED, points=POINTS, injections=INJE
         codes = np.array(MEASURED_CODES)[fitted]
         try:
             if codes.size < 2:
-                raise TrimError(f"50 % points at {codes.size} codes, need two")
+                raise TrimError("50 % points fitted at fewer than two codes")
             ideal[channel] = ideal_code(codes, midpoints[channel, fitted])
             chosen[channel] = choose_code(codes, midpoints[channel, fitted])
         except TrimError as error:
             failures.append(Failure(int(channel), f"trim: {error}"))
 
-    # Last scan at the chosen codes
+    # Scan again at the chosen codes
     ready = everyone[chosen >= 0]
     progress(f"# scanning the chosen codes, {ready.size} channels")
     scans.append(scan("chosen code", shaper, ready, chosen[ready], model.threshold(chosen[ready], ready),
-                      charges, injections, parameters.noise_fc, rng, failures))
+                      charges, injections, parameters.noise_fc, rng, failures, chosen=True))
 
     failures.sort(key=lambda failure: failure.channel)
     return Result(parameters, seed, charges, model.offset_fc, model.slope_fc, scans, ideal, chosen, failures)
@@ -596,6 +596,11 @@ def main(argv=None):
             arguments.output.write_text(heading + "\n" + "\n".join(lines) + "\n")
     except (ParameterError, ValueError, OSError) as error:
         print(f"trimprocedure: error: {error}", file=sys.stderr)
+        return 1
+
+    # Fail a run that measured no spread, after its failures are written
+    if not (math.isfinite(result.spread_before_fc) and math.isfinite(result.spread_after_fc)):
+        print("trimprocedure: error: no spread before or after trim, see the failed channels", file=sys.stderr)
         return 1
     return 0
 

@@ -252,3 +252,23 @@ def test_main_writes_the_printout_and_tables(tmp_path, capsys):
     assert len(channels) == 2 + 3
     scurves = (tmp_path / "csv" / "scurves.csv").read_text().splitlines()
     assert len(scurves) == 2 + 3 * 4 * 25
+
+
+def flat_parameters(folder=None):
+    return Parameters(1677.27, 23.425, 0.0, 0.08, 0.0, 1e-6, 30)
+
+
+def test_dac_that_does_not_trim_fails_every_channel(tmp_path, monkeypatch, capsys):
+    result = trimprocedure.run(flat_parameters(), channels=3, seed=1, injections=10, progress=print)
+    assert np.all(result.chosen_codes == -1)
+    assert [failure.channel for failure in result.failures if failure.reason.startswith("trim:")] == [0, 1, 2]
+    assert math.isnan(result.spread_after_fc)
+
+    # The printout lists the failures and the command exits non-zero
+    monkeypatch.setattr(trimprocedure, "read_parameters", flat_parameters)
+    output = tmp_path / "flat.txt"
+    assert trimprocedure.main(["--channels", "3", "--injections", "10", "--output", str(output)]) == 1
+    assert "no spread" in capsys.readouterr().err
+    text = output.read_text()
+    assert "untrimmed_channels = 3" in text
+    assert text.count("threshold does not rise") == 3
