@@ -37,8 +37,12 @@ row.
      - The reference's neighbour current leaves out the neighbour's own capacitances and input
        impedance, so the model reads several points high.
      - model_crosstalk fails
-     - The model solves the three-strip node equations with the fitted input impedance.
-     - Not built yet: the model and its bench are pending (``signoff/pending``).
+     - The model solves the three-strip node equations with the fitted input impedance and the
+       preamplifier's fitted input capacitance, and convolves the bench's 1 ns current pulse. Kv and
+       tau_p0 are fitted from 1 to 100 MHz. The reference's form stays for the worked-example test.
+     - ``model`` at every corner (row ``model_crosstalk``); ``tests/test_model.py`` checks the
+       node-equation form at Kv 1654, tau_p0 53 ns (hit 0.329 at 23.7 ns, neighbour 0.0296 at
+       13.4 ns)
    * - R4
      - The kit's resistor and MIM corners spread RC by 1.36 to 0.72, which moves the peaking time out
        of 18 to 30 ns.

@@ -261,3 +261,22 @@ full 20 uA once the discriminator returned the threshold current. The correction
 over 80 kOhm (was 2/2 over 100 kOhm) and the follower's sink 6/5 (was 1.5/5). The least margin at
 that corner became 125 mV, and ENC at ss_hot rose from 1950 to 1961 e (``signoff sim``, extracted
 core).
+
+Model fit of the shaper
+-----------------------
+
+The first model bench fitted the integrators as the inverse of a cubic in s, with s in rad/s. The
+least-squares columns spanned 26 decades, so the constant term came out near zero and the model
+peaked at the end of its window with 1.4 % crosstalk against 8.7 % on transistors (``signoff sim
+signoff/gerstrip.toml model --corner tt``, extracted core). With s scaled to the band's middle the
+cubic still missed the integrators' phase by 20 deg at 30 MHz and read 8.9 % with a peaking time of
+20.9 ns. A fifth-order fit over 1 to 100 MHz stays within 5 % of the AC response there and gives
+8.59 % and 23.42 ns against 8.70 % and 23.42 ns (same run).
+
+Trim scan at code 0 in the noise
+--------------------------------
+
+The tester's trim procedure first scanned codes 0, 8 and 15 like the transistor edge search. At code
+0 the model's threshold is 0.50 fC, under two noise sigma at tt, and noise alone fired in 30 % of
+the gates without charge, so 928 of 1000 model channels had no usable 50 % point there
+(``make trim-procedure``, model). The tester now scans codes 4, 8 and 15.

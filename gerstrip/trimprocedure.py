@@ -27,6 +27,10 @@ RELEASE_FRACTION = 0.6
 STEP_NS = 0.5
 WINDOW_PEAKING_TIMES = 3
 
+# The tester scans code 4 rather than code 0, because at code 0 the threshold is under two noise
+# sigma and noise alone fires in about a third of the gates.
+SCANNED_CODES = (4, 8, 15)
+
 # scan and run sizes
 HIGH_FC = 2.4
 POINTS = 25
@@ -327,7 +331,7 @@ class Result:
 
     @property
     def codes(self):
-        return tuple(MEASURED_CODES)
+        return tuple(SCANNED_CODES)
 
     @property
     def midpoints(self):
@@ -394,7 +398,7 @@ def run(parameters, channels=CHANNELS, seed=SEED, points=POINTS, injections=INJE
     scans = []
 
     # Scan the measured codes
-    for code in MEASURED_CODES:
+    for code in SCANNED_CODES:
         progress(f"# scanning code {code}, {channels} channels")
         codes = np.full(channels, code)
         scans.append(scan(f"code {code}", shaper, everyone, codes, model.threshold(codes), charges, injections,
@@ -406,7 +410,7 @@ def run(parameters, channels=CHANNELS, seed=SEED, points=POINTS, injections=INJE
     chosen = np.full(channels, -1)
     for channel in everyone:
         fitted = np.isfinite(midpoints[channel])
-        codes = np.array(MEASURED_CODES)[fitted]
+        codes = np.array(SCANNED_CODES)[fitted]
         try:
             if codes.size < 2:
                 raise TrimError("50 % points fitted at fewer than two codes")
