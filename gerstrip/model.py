@@ -76,20 +76,15 @@ def strip_currents(s, preamp, sensor, left=None, right=None):
     """
     s = np.asarray(s, dtype=complex)
     preamps = (left or preamp, preamp, right or preamp)
-    admittance = np.zeros(s.shape + (3, 3), dtype=complex)
     coupling = s * sensor.interstrip
-    for index, amp in enumerate(preamps):
-        admittance[..., index, index] = (s * (sensor.backplane + amp.cin) + 2 * coupling
-                                         + 1 / input_impedance(s, amp))
-    for first, second in ((0, 1), (1, 2)):
-        admittance[..., first, second] = -coupling
-        admittance[..., second, first] = -coupling
+    own = [s * (sensor.backplane + amp.cin) + 2 * coupling + 1 / input_impedance(s, amp)
+           for amp in preamps]
 
-    injected = np.zeros(s.shape + (3, 1), dtype=complex)
-    injected[..., 1, 0] = 1
-    voltages = np.linalg.solve(admittance, injected)[..., 0]
-    return np.stack([voltages[..., index] / input_impedance(s, amp)
-                     for index, amp in enumerate(preamps)], axis=-1)
+    # Eliminate the neighbours from the hit strip's node equation
+    hit = 1 / (own[1] - coupling ** 2 / own[0] - coupling ** 2 / own[2])
+    voltages = (coupling * hit / own[0], hit, coupling * hit / own[2])
+    return np.stack([voltage / input_impedance(s, amp) for voltage, amp in zip(voltages, preamps)],
+                    axis=-1)
 
 
 # Inverse Laplace transform
@@ -139,7 +134,16 @@ def pulse_response(transform, times, pulse=None):
     if pulse is None:
         return impulse
     step = times[1] - times[0]
-    return np.convolve(impulse, pulse, mode="full")[:len(times)] * step
+
+    # Convolve with the pulse's nonzero samples only, to keep the sum short
+    nonzero = np.flatnonzero(pulse)
+    if nonzero.size == 0:
+        raise ModelError("the charge pulse is zero everywhere")
+    start = nonzero[0]
+    shape = pulse[start:nonzero[-1] + 1]
+    response = np.zeros(len(times))
+    response[start:] = np.convolve(impulse, shape, mode="full")[:len(times) - start]
+    return response * step
 
 
 # Fits in the crosstalk band

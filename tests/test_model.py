@@ -99,6 +99,10 @@ def test_convolved_pulse_keeps_the_charge():
     pulse = np.interp(times, [1e-9, 2e-9], [1e9, 1e9], left=0, right=0)
     response = model.pulse_response(lambda s: 1 / s, times, pulse)
     assert response[-1] == pytest.approx(1, rel=2e-2)
+    assert response[times < 0.95e-9] == pytest.approx(0, abs=1e-9)
+    assert np.interp(1.5e-9, times, response) == pytest.approx(0.5, abs=2e-2)
+    with pytest.raises(model.ModelError):
+        model.pulse_response(lambda s: 1 / s, times, np.zeros_like(times))
 
 
 def test_peak_finds_the_largest_excursion_of_either_sign():
