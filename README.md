@@ -34,7 +34,8 @@ wire loads. The "Extracted core" column comes from one run of `make check` (`.ci
 clone) on this commit. Note that signoff labels these figures "on the schematic", because five blocks
 are still schematics; its notes list which blocks were extracted. The "Schematic" column comes from
 `signoff sim signoff/gerstrip.toml BENCH --schematic` on the same netlists, for the benches that the
-drawn blocks touch most. The Python model does not exist yet.
+drawn blocks touch most. The "Model" figures come from the Python model (`gerstrip/model.py`), fitted
+at each corner by the `model` bench to an AC run of the extracted preamplifier and integrators.
 
 | Row | Limit | Extracted core, worst (corner) | Schematic, worst | Status |
 |---|---|---|---|---|
@@ -54,9 +55,10 @@ drawn blocks touch most. The Python model does not exist yet.
 | Trim code needed (30 samples, tt) | -0.5 to 15.5 | 5.08 to 10.56 | not run | met |
 | Threshold spread before trim (30 samples, tt) | reported; project row at most 0.10 fC | 0.080 fC | not run | met |
 | Supply current, one channel | at most 1.5 mA at tt | 1.448 mA | not run | met |
-| Model crosstalk against transistors | within 3 pp | no model yet | | pending |
+| Model crosstalk against transistors | within 3 pp | 0.11 pp (tt), model against the extracted core | not run | met |
 | Preamplifier open-input margin (project) | at least 50 deg | 55.2 deg (ss_hot) | 54.9 deg | met |
 | Preamplifier Kv (project) | at least 150 | 168.4 (ff_cold) | 169.0 | met |
+| Preamplifier gain-bandwidth in the crosstalk band (project, model fit) | at least 3.5 GHz | 4.07 GHz (ss_hot), model fit | not run | met |
 | Least headroom, trim code 15 (project) | at least 100 mV | 102 mV (ss_cold) | not run | met |
 | Baseline move on a code step (project) | under 1 mV | 0.14 mV (ss_hot) | not run | met |
 | Wrong responses after power-up (project) | 0 | 0 at every corner | not run | met |
@@ -108,7 +110,7 @@ make pictures # render both layouts to doc/ with the klayout module
 `make trim-procedure` runs the tester's trim procedure on 1000 noisy model channels and writes its
 printout to `doc/results/trim_procedure.txt`. It reads the ENC, the peaking time and the 30 samples'
 threshold edges at tt from a finished sign-off run in `build/signoff/gerstrip`, so run `make
-signoff` first. Each channel is scanned in charge at codes 0, 8 and 15, the code for 1.0 fC is
+signoff` first. Each channel is scanned in charge at codes 4, 8 and 15, the code for 1.0 fC is
 taken from the fitted 50 % points, and a last S-curve is taken at that code. Add `--csv DIR` to
 `python3 -m gerstrip.trimprocedure` for the per-channel table and a few S-curves.
 
@@ -131,7 +133,7 @@ margin).
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the top `gerstrip_channel` that the benches include |
 | `benches/` | ngspice testbenches, one per figure group |
-| `gerstrip/` | product code: the crosstalk measurement, the sequence check, the trim procedure and its S-curve fitter, the noise ranking and the headroom search |
+| `gerstrip/` | product code: the channel model and its bench, the crosstalk measurement, the sequence check, the trim procedure and its S-curve fitter, the noise ranking and the headroom search |
 | `layout/` | gdstk scripts of the drawn blocks and their picture generator |
 | `tables/` | generated gm/ID and inverter delay tables |
 | `tests/` | unit tests, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
