@@ -11,8 +11,9 @@ BLOCKS := gerstrip_preamp gerstrip_integrator1
 GDS := $(BLOCKS:%=build/gds/%.gds)
 PICTURES := $(BLOCKS:%=doc/%.png)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+DATASHEET_RUNS ?= build/signoff
 
-.PHONY: run check test signoff tables layout pictures trim-procedure clean
+.PHONY: run check test signoff tables layout pictures trim-procedure datasheet clean
 
 # three-strip channel at tt: crosstalk, peaking time and pulse counts
 run: $(VENV)/.done
@@ -51,6 +52,10 @@ $(VENV)/.done: requirements.txt
 # tester's trim procedure on 1000 noisy model channels, from the sign-off run's figures
 trim-procedure: $(VENV)/.done
 	$(PYTHON) -m gerstrip.trimprocedure --channels 1000 --seed 1 --output doc/results/trim_procedure.txt
+
+# datasheet tables and plots from finished sign-off runs, the trim procedure's run in build/datasheet
+datasheet: $(VENV)/.done
+	$(PYTHON) tools/datasheet.py --runs $(DATASHEET_RUNS) --output doc/datasheet
 
 # regenerate the gm/ID and inverter delay tables
 tables:
