@@ -1,0 +1,246 @@
+gerstrip datasheet
+==================
+
+gerstrip is one readout channel for a silicon strip of an industrial X-ray line-scan sensor, a hard
+macro in SKY130 with 1.8 V devices. Each strip is bonded to its own channel, which answers a hit of a
+few femtocoulombs with one CMOS pulse on ``out``.
+
+A transimpedance preamplifier (RF 40 kOhm with Cf 250 fF, 10 ns) takes the strip's charge. A
+CR-RC2 shaper of two integrators follows, each with an input T-network of MOS capacitors, and a
+baseline holder keeps the shaper output ``sh2`` at the level ``vbl``. A continuous-time
+discriminator compares ``sh2`` with a threshold that hangs from ``vth``, a follower of ``vbl``, so
+neither a trim code nor ``ithr`` moves the held baseline. A 4-bit trim DAC adds to the threshold
+current, and the bias cell makes every gate voltage from two input currents.
+
+The strip collects holes, so a hit is positive charge into ``in``. The preamplifier and both
+integrators invert, so ``sh2`` falls from its baseline, and ``out`` is high while ``sh2`` is below
+the threshold. While ``out`` is high the threshold drops to 60 % of itself, which gives a hysteresis
+that tracks the threshold at every code.
+
+Crosstalk into the two neighbouring strips, which couple to the hit strip through 7 pF each, sets
+the design. It depends on the preamplifier's input impedance in the signal band. The input device
+therefore carries 825 uA, and most of that current comes from an injector that leaves the cascode
+branch light and fast.
+
+The preamplifier and the first integrator are drawn. The other five blocks (integrator2, the
+baseline holder, the discriminator, the trim DAC and the bias cell) exist as schematics.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 64
+
+   * - Pin
+     - Kind
+     - Level
+   * - ``in``
+     - analog input
+     - strip, positive charge, 1 pF to ``vss`` inside
+   * - ``cal``
+     - analog input
+     - voltage step into 100 fF, 10 mV per fC
+   * - ``out``
+     - CMOS output
+     - high while the shaper is past the threshold
+   * - ``trim3`` to ``trim0``
+     - CMOS inputs
+     - static trim code, 0 to 15, a higher code raises the threshold
+   * - ``iref``
+     - current input
+     - 10 uA into a diode-connected NMOS
+   * - ``ithr``
+     - current input
+     - global threshold current, 4.8 uA nominal
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.62 to 1.98 V
+
+Operating conditions
+--------------------
+
+The channel is specified from 1.62 to 1.98 V and from -40 to 105 C, with a sensor of 4 pF to the
+backplane and 7 pF to each neighbour, and with 20 fF on ``out``. Every row is held at the corners of
+the specification. Two further corners of the project cross the passives against the transistors,
+because the shaper's poles follow the resistors and the gate oxide while its amplifiers follow the
+transistors.
+
+.. include:: datasheet/rows.rst
+   :start-after: .. section conditions
+   :end-before: .. section areas
+
+Using the channel
+-----------------
+
+Bias and threshold
+   Drive ``iref`` with 10 uA and ``ithr`` with 4.8 uA. The bias cell mirrors both currents and
+   filters every line that it sends to an amplifier below 100 kHz. ``ithr`` is global, so it moves
+   the threshold of every channel that it feeds, and code 8 sits in the middle of the trim range.
+
+Trim code
+   ``trim3`` to ``trim0`` are static. Each code step adds one unit of the DAC's current to the
+   threshold current, so the threshold rises with the code. The DAC has its own sink reference, and
+   a code step moves the held baseline by less than the limit of row ``vbl_step``.
+
+Calibration
+   A voltage step on ``cal`` injects 100 fF times the step into ``in`` (10 mV per fC). A rising step
+   gives a hit of the sensor's polarity. The falling edge injects the opposite charge, which sends
+   ``sh2`` up for about 50 ns and gives no pulse.
+
+Power-up
+   At power-up the baseline holder pushes its integrating node up with a boost pair, which a timer
+   turns off some tens of microseconds after the supply starts to rise. Wait for the baseline to
+   settle (row ``startup_settling``) before you trim or take data.
+
+Trim procedure
+   The tester trims each channel once at 27 C. It scans the charge on ``cal`` at codes 4, 8 and 15,
+   counts the pulses on ``out``, fits an error function to each S-curve, and takes the code whose
+   fitted 50 % point is nearest 1.0 fC from the line through the 50 % points. A last scan at the
+   chosen code confirms it. At code 4 the threshold is close to the noise, so noise alone fires in
+   part of the injections and that scan gives no 50 % point for some channels. Those channels are
+   trimmed from codes 8 and 15. ``python3 -m gerstrip.trimprocedure`` runs this procedure on noisy
+   model channels.
+
+Results
+-------
+
+Each configuration in ``signoff/`` is signed off by its own run of ``signoff run``, and the tables
+below name the run and its verdict. The column "View" says what was simulated:
+
+extracted core
+   The channel benches simulate the preamplifier and integrator1 from their netlists extracted by
+   Magic, and the other five blocks as schematics with estimated wire loads. Signoff labels these
+   figures "schematic", because five blocks are still schematics.
+
+extracted
+   A drawn block's own configuration, the block extracted and the blocks around it as schematics.
+
+schematic
+   A bench that contains no drawn block (the MOS capacitor's C-V run and the check of the loop
+   probe).
+
+model
+   The Python model of the channel, fitted to the extracted core at each corner by the ``model``
+   bench. "Model against extracted core" compares the model's crosstalk with a transistor run of the
+   same three strips.
+
+A status of "missed (stretch)" marks a stretch goal, which gates nothing. "Reported" rows have no
+limit.
+
+.. include:: datasheet/rows.rst
+   :start-after: .. section results
+   :end-before: .. section model
+
+The model's fitted parameters are tabulated below.
+
+.. include:: datasheet/rows.rst
+   :start-after: .. section model
+   :end-before: .. section conditions
+
+Area
+----
+
+The areas of the two drawn blocks are their layout areas as signoff measures them. For the five
+blocks that are not drawn, the area is an estimate. The device area of each block is summed from its
+schematic (W times L times fingers and multiplier for transistors, W times L for MIM capacitors, and
+W times L plus both heads for poly resistors), and it is scaled by the ratio of layout area to device
+area of the two drawn blocks taken together, so the estimate assumes that the other blocks pack like
+the drawn ones.
+
+.. include:: datasheet/rows.rst
+   :start-after: .. section areas
+   :end-before: .. section trim
+
+.. figure:: gerstrip_preamp.png
+   :width: 480
+
+   Layout of ``gerstrip_preamp``, rendered by ``make pictures`` from ``layout/gerstrip_preamp.py``.
+
+.. figure:: gerstrip_integrator1.png
+   :width: 480
+
+   Layout of ``gerstrip_integrator1``, rendered by ``make pictures`` from
+   ``layout/gerstrip_integrator1.py``.
+
+Curves
+------
+
+Every plot below is generated by ``make datasheet`` from ``signoff run signoff/gerstrip.toml``
+(the run and commit are named under the results) or from the trim procedure on the model, as listed
+here.
+
+.. include:: datasheet/rows.rst
+   :start-after: .. section plots
+   :end-before: .. section end
+
+.. figure:: datasheet/pulses.png
+
+   Hit and neighbour pulses for a hit into the middle of three strips at every corner, bench
+   ``xtalk`` on the extracted core (solid), with the model's pulses for the same charge from bench
+   ``model`` (dashed), ``signoff run signoff/gerstrip.toml``. Each trace is ``sh2`` less its level
+   before the hit. The lower panel shows the neighbour with the larger excursion.
+
+.. figure:: datasheet/zin.png
+
+   Magnitude of the preamplifier's input impedance at every corner, bench ``model`` of
+   ``signoff run signoff/gerstrip.toml``: the extracted core, computed from its open-loop run (solid),
+   and the fitted model (dashed). The model is fitted in the shaded band, which carries the crosstalk.
+
+.. figure:: datasheet/noise.png
+
+   The five largest shares of the output noise power at the two noise corners, bench ``noise`` of
+   ``signoff run signoff/gerstrip.toml`` on the extracted core. The ENC in each title is the row
+   ``enc`` or ``enc_stretch`` of the same run. Devices inside the extracted blocks are named as
+   extraction renumbers them (for example ``x1.xpre.x88.x0``), so such a name does not map back to
+   a schematic device by itself.
+
+.. figure:: datasheet/linearity.png
+
+   Peak of ``sh2`` below its baseline against the injected charge at the linearity corner, with the
+   least-squares line through zero and the deviation from it, bench ``linearity`` of
+   ``signoff run signoff/gerstrip.toml`` on the extracted core.
+
+Trim on the model
+-----------------
+
+The trim procedure runs on 1000 model channels with seed 1. The channels are drawn with the mean and
+spread of the offset and code slope of the 30 mismatch samples of the ``trim`` bench at tt, and
+with the noise and peaking time of the rows ``enc_stretch`` and ``peaking_time`` at tt, all from
+``signoff run signoff/gerstrip.toml``. These are model results. ``make trim-procedure`` records the
+procedure's printout for the run in ``build/signoff/gerstrip`` in ``doc/results/trim_procedure.txt``.
+
+.. include:: datasheet/rows.rst
+   :start-after: .. section trim
+   :end-before: .. section plots
+
+.. figure:: datasheet/scurves.png
+
+   S-curves of two model channels at codes 4, 8, 15 and the chosen code, with their fitted error
+   functions. Pulses per injection can exceed one where noise gives a second pulse on the tail.
+
+.. figure:: datasheet/trim.png
+
+   50 % points of the model channels at code 8 before trim, and at the chosen codes after trim.
+   A channel whose S-curve could not be fitted is left out of its histogram, and the legend counts
+   those kept.
+
+Not met and not built
+---------------------
+
+The rows and items that are open are listed with their reasons in ``signoff/pending``, which
+``make check`` prints at its end. A run whose verdict is not PASS has its failing items listed under
+its table above. The open items are these:
+
+- The 2-bit peaking-time select is not built. The crossed corners keep the peaking time inside its
+  limits, but the low crossing keeps less margin than would let the select be dropped.
+- The stretch goals for crosstalk, ENC at tt and settling after power-up are missed.
+- With the 40 % hysteresis, a comparator model on the ``.noise`` spectrum gives a second pulse on
+  several percent of 2 fC hits (Design review, case R8a). The ``multipulse`` bench, with eight hits
+  a corner, cannot resolve such a rate, and no rate bench or fix exists yet.
+- With fast transistors at 1.62 V and 105 C the discriminator's pair keeps little voltage across
+  it, which moves the untrimmed threshold against a trim made at 27 C. No row covers it yet.
+- The boost timer of the baseline holder does not discharge on a supply dropout and runs out on a
+  supply ramp slower than about 25 us. The ``startup`` bench covers only a 10 us ramp from 0 V.
+- Integrator2, the baseline holder, the discriminator, the trim DAC and the bias cell are not
+  drawn, so their area is an estimate and the channel has not been extracted as a whole.

@@ -64,6 +64,9 @@ drawn blocks touch most. The Python model does not exist yet.
 | Hits with a second pulse under noise (project) | 0 | 0 at every corner | not run | met |
 | Threshold at code 8, untrimmed (project, reported) | none | 1.00 to 1.07 fC | not run | reported |
 
+The datasheet (`doc/datasheet.rst`) gives every row at every corner with its view and run, the area
+and the main curves, and `make datasheet` regenerates its tables and plots from finished sign-off runs.
+
 At the crossed corners (`signoff/gerstrip_crossings.toml`, extracted core, same run), the peaking
 time is 29.53 ns with fast transistors and slow passives at 1.62 V and 105 C, and 18.23 ns with slow
 transistors and fast passives at 1.98 V and -40 C. Crosstalk is 10.03 % and 7.51 %, the least loop
