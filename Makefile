@@ -11,7 +11,7 @@ BLOCKS := gerstrip_preamp gerstrip_integrator1
 GDS := $(BLOCKS:%=build/gds/%.gds)
 PICTURES := $(BLOCKS:%=doc/%.png)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-DATASHEET_RUNS ?= build/signoff
+RUNS ?= build/signoff
 
 .PHONY: run check test signoff tables layout pictures trim-procedure datasheet clean
 
@@ -51,11 +51,11 @@ $(VENV)/.done: requirements.txt
 
 # tester's trim procedure on 1000 noisy model channels, from the sign-off run's figures
 trim-procedure: $(VENV)/.done
-	$(PYTHON) -m gerstrip.trimprocedure --channels 1000 --seed 1 --output doc/results/trim_procedure.txt
+	$(PYTHON) -m gerstrip.trimprocedure --run $(RUNS)/gerstrip --channels 1000 --seed 1 --output doc/results/trim_procedure.txt
 
 # datasheet tables and plots from finished sign-off runs, the trim procedure's run in build/datasheet
 datasheet: $(VENV)/.done
-	$(PYTHON) tools/datasheet.py --runs $(DATASHEET_RUNS) --output doc/datasheet
+	$(PYTHON) tools/datasheet.py --runs $(RUNS) --output doc/datasheet
 
 # regenerate the gm/ID and inverter delay tables
 tables:

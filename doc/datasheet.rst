@@ -208,7 +208,7 @@ The trim procedure runs on 1000 model channels with seed 1. The channels are dra
 spread of the offset and code slope of the 30 mismatch samples of the ``trim`` bench at tt, and
 with the noise and peaking time of the rows ``enc_stretch`` and ``peaking_time`` at tt, all from
 ``signoff run signoff/gerstrip.toml``. These are model results. ``make trim-procedure`` records the
-procedure's printout for the run in ``build/signoff/gerstrip`` in ``doc/results/trim_procedure.txt``.
+procedure's printout for the same run in ``doc/results/trim_procedure.txt``.
 
 .. include:: datasheet/rows.rst
    :start-after: .. section trim

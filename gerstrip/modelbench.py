@@ -133,13 +133,13 @@ def bench_pulse(times):
 def strip_responses(preamp, shaper, times):
     """Shaper outputs of the left, hit and right channels for unit charge into the hit strip.
 
-    Each channel turns its input current into ZF(s) / P(s) at integrator2's output, with P the
-    fitted integrators.
+    Each channel turns its input current into -ZF(s) / P(s) at integrator2's output, the
+    preamplifier inverting and P the fitted integrators.
     """
     pulse = bench_pulse(times - STEP)
 
     def channel(index):
-        return lambda s: (model.feedback_impedance(s, preamp) / model.polynomial(s, shaper)
+        return lambda s: (-model.feedback_impedance(s, preamp) / model.polynomial(s, shaper)
                           * model.strip_currents(s, preamp, model.Sensor())[..., index])
 
     return [model.pulse_response(channel(index), times, pulse) for index in range(3)]

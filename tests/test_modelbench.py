@@ -68,6 +68,8 @@ def test_prediction_of_a_known_channel():
     # integrators tau_f / RF / ((1 + s tau_f) (1 + s 4 ns)^2), the reference's shaper after ZF
     shaper = np.polymul([16e-18, 8e-9, 1.0], [10e-9, 1.0])[::-1] * 80e3 / 10e-9
     prediction = modelbench.predict(preamp, shaper)
+    # the preamplifier inverts, and these integrators do not
+    assert prediction["hit"].value < 0
     assert prediction["crosstalk_pct"] == pytest.approx(100 * 0.0296 / 0.329, abs=0.2)
     assert prediction["peaking_ns"] == pytest.approx(23.7, abs=0.3)
     # the reference's shaper gives 0.329 V for one coulomb

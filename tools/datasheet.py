@@ -771,23 +771,18 @@ def save(pyplot, figure, path, stamp, source):
 
 def plot_pulses(pyplot, stamp, channel_run, corners, path):
     figure, (hit_axis, neighbour_axis) = pyplot.subplots(2, 1, sharex=True, figsize=(WIDTH_INCHES, 5.0))
-    inverted = []
     for corner, colour in zip(corners, CORNER_COLOURS):
         time, pulses, charge, start = hit_pulses(channel_run / "spec" / "xtalk" / corner / "xtalk.dat")
         model_time, model = model_pulses(channel_run / "spec" / "model" / corner / "model_pulses.dat", charge, start)
-
-        # Draw the model with the sign of sh2 where its hit comes out the other way
-        sign = 1.0
         if np.sign(peak_value(model["hit"])) != np.sign(peak_value(pulses["hit"])):
-            sign = -1.0
-            inverted.append(corner)
+            raise DatasheetError(f"{corner}: the model's hit and sh2 have opposite signs")
 
         side = larger_neighbour(pulses)
         hit_axis.plot(time * 1e9, pulses["hit"] * 1e3, color=colour, label=f"{corner}, transistors")
-        hit_axis.plot(model_time * 1e9, sign * model["hit"] * 1e3, color=colour, linestyle="--",
+        hit_axis.plot(model_time * 1e9, model["hit"] * 1e3, color=colour, linestyle="--",
                       label=f"{corner}, model")
         neighbour_axis.plot(time * 1e9, pulses[side] * 1e3, color=colour)
-        neighbour_axis.plot(model_time * 1e9, sign * model[side] * 1e3, color=colour, linestyle="--")
+        neighbour_axis.plot(model_time * 1e9, model[side] * 1e3, color=colour, linestyle="--")
     hit_axis.set_ylabel("hit sh2 - baseline (mV)")
     neighbour_axis.set_ylabel("neighbour sh2 - baseline (mV)")
     neighbour_axis.set_xlabel("time (ns)")
@@ -795,10 +790,6 @@ def plot_pulses(pyplot, stamp, channel_run, corners, path):
     hit_axis.legend(ncol=2, loc="lower right")
     hit_axis.set_title(f"{charge * 1e15:.2f} fC into the middle of three strips")
     save(pyplot, figure, path, stamp, "spec/xtalk/*/xtalk.dat and spec/model/*/model_pulses.dat")
-    if inverted:
-        progress(f"model pulses inverted to the sign of sh2 at {', '.join(inverted)}")
-        return (f"The model's pulses (``model_pulses.dat``) come out with the opposite sign to ``sh2`` at "
-                f"{', '.join(inverted)}, and ``pulses.png`` draws them inverted.")
     return None
 
 

@@ -113,9 +113,12 @@ make pictures # render both layouts to doc/ with the klayout module
 `make trim-procedure` runs the tester's trim procedure on 1000 noisy model channels and writes its
 printout to `doc/results/trim_procedure.txt`. It reads the ENC, the peaking time and the 30 samples'
 threshold edges at tt from a finished sign-off run in `build/signoff/gerstrip`, so run `make
-signoff` first. Each channel is scanned in charge at codes 4, 8 and 15, the code for 1.0 fC is
+signoff` first (or point `RUNS=` at another folder of runs). Each channel is scanned in charge at codes 4, 8 and 15, the code for 1.0 fC is
 taken from the fitted 50 % points, and a last S-curve is taken at that code. Add `--csv DIR` to
 `python3 -m gerstrip.trimprocedure` for the per-channel table and a few S-curves.
+
+`make datasheet` writes the datasheet's tables and plots (`doc/datasheet/`) from the same runs, with
+matplotlib, and runs the trim procedure again into `build/datasheet/trim` for its plots.
 
 ## Sign-off
 
