@@ -212,13 +212,13 @@ def main():
         return 1
 
     transistor_gain = abs(measured.hit.value) / (measured.charge * 1e15) * 1e3
-    print(f"# model hit {prediction['gain_mv_fc']:.2f} mV/fC, transistors {transistor_gain:.2f} mV/fC")
-    print(f"# model peaking {prediction['peaking_ns']:.2f} ns, transistors {measured.peaking_ns:.2f} ns")
     print(f"kv = {preamp.kv:.2f}")
     print(f"tau_p0_ns = {preamp.tau_p0 * 1e9:.3f}")
     print(f"gbw_ghz = {preamp.kv / (2 * np.pi * preamp.tau_p0) / 1e9:.3f}")
     print(f"model_gain_mv_fc = {prediction['gain_mv_fc']:.3f}")
+    print(f"transistor_gain_mv_fc = {transistor_gain:.3f}")
     print(f"model_peaking_ns = {prediction['peaking_ns']:.3f}")
+    print(f"transistor_peaking_ns = {measured.peaking_ns:.3f}")
     print(f"model_crosstalk_pct = {prediction['crosstalk_pct']:.4f}")
     print(f"transistor_crosstalk_pct = {measured.crosstalk_pct:.4f}")
     print(f"crosstalk_error_pp = {abs(prediction['crosstalk_pct'] - measured.crosstalk_pct):.4f}")

@@ -176,3 +176,32 @@ def test_missing_runs_fail(tmp_path, capsys):
     (tmp_path / "runs" / "gerstrip").mkdir(parents=True)
     assert datasheet.main(["--runs", str(tmp_path / "runs"), "--output", str(tmp_path / "out")]) == 1
     assert "no run of signoff/gerstrip_crossings.toml" in capsys.readouterr().err
+
+
+# Model table inputs
+
+def test_output_noise_of_a_noise_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("enc_e = 1950.46\n# output noise 15004.9 uV rms\nNote: done\n")
+    assert datasheet.read_output_noise(log) == pytest.approx(15004.9)
+    log.write_text("enc_e = 1950.46\n")
+    with pytest.raises(DatasheetError):
+        datasheet.read_output_noise(log)
+    log.write_text("# output noise 15,004.9 uV rms\n")
+    with pytest.raises(DatasheetError):
+        datasheet.read_output_noise(log)
+
+
+def test_trim_slopes_through_the_edges(tmp_path):
+    for index, edges in enumerate(([0.6054, 1.1194, 1.5692], [0.5044, 1.0185, 1.4591]), 1):
+        folder = tmp_path / f"tt_sample_{index}"
+        folder.mkdir()
+        folder.joinpath("command.log").write_text("".join(
+            f"# edge at code {code}: {edge} fC\n" for code, edge in zip((0, 8, 15), edges)))
+    slopes = datasheet.trim_slopes(tmp_path)
+    assert slopes == pytest.approx([0.064253, 0.063661], abs=2e-6)
+    (tmp_path / "tt_sample_2" / "command.log").write_text("# edge at code 8: 1.0185 fC\n")
+    with pytest.raises(DatasheetError):
+        datasheet.trim_slopes(tmp_path)
+    with pytest.raises(DatasheetError):
+        datasheet.trim_slopes(tmp_path / "missing")

@@ -21,6 +21,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from gerstrip.crosstalk import CrosstalkError, charge_centroid  # noqa: E402
+from gerstrip import model as channel_model  # noqa: E402
 from gerstrip.model import CROSSTALK_BAND_HZ  # noqa: E402
 from gerstrip.waveform import WaveformError, read_waveform  # noqa: E402
 
@@ -42,12 +43,17 @@ BLOCKS_NOTE = re.compile(r"^(?P<cells>[\w, ]+): simulated from the SPICE netlist
 MODEL_BENCH = "model"
 MODEL_LOG = "command.log"
 MODEL_FIGURES = (("kv", "Kv", ""), ("tau_p0_ns", "tau_p0", "ns"), ("gbw_ghz", "Kv / (2 pi tau_p0)", "GHz"),
-                 ("model_gain_mv_fc", "Gain", "mV/fC"), ("model_peaking_ns", "Peaking time", "ns"),
+                 ("model_gain_mv_fc", "Gain", "mV/fC"), ("transistor_gain_mv_fc", "Gain, transistors", "mV/fC"),
+                 ("model_peaking_ns", "Peaking time", "ns"),
+                 ("transistor_peaking_ns", "Peaking time, transistors", "ns"),
                  ("model_crosstalk_pct", "Crosstalk", "%"), ("transistor_crosstalk_pct", "Crosstalk, transistors", "%"),
                  ("crosstalk_error_pp", "Crosstalk error, model against transistors", "pp"))
-TRANSISTOR_FIGURES = {"transistor_crosstalk_pct"}
+TRANSISTOR_FIGURES = {"transistor_crosstalk_pct", "transistor_gain_mv_fc", "transistor_peaking_ns"}
+OUTPUT_NOISE = re.compile(r"^# output noise (?P<microvolts>\S+) uV rms$")
 COMPARISON_FIGURES = {"crosstalk_error_pp"}
 PRINTED_FIGURE = re.compile(r"^(?P<name>\w+) = (?P<value>\S+)$")
+TRIM_EDGE = re.compile(r"^# edge at code (?P<code>\d+): (?P<charge>\S+) fC$")
+TRIM_CORNER = "tt"
 
 # pulses
 HIT_COLUMNS = {"time": "time", "current": "iin", "hit": "v(xh.sh2)", "left": "v(xl.sh2)", "right": "v(xr.sh2)"}
@@ -1007,8 +1013,69 @@ def model_section(channel, folder, core):
             view = f"model against {core}"
         rows.append([f"{label} ({unit})" if unit else label,
                      *(f"{fitted[corner][name]:.4g}" for corner in channel.corners), view])
+
+    # Turn the noise bench's output noise into ENC with the model's gain
+    values_path = folder / "spec" / "values.csv"
+    values = group_values(read_values(values_path), values_path)
+    cells = []
+    for corner in channel.corners:
+        log = folder / "spec" / "noise" / corner / "run.log"
+        if not log.exists():
+            cells.append("")
+            continue
+        microvolts = read_output_noise(log)
+        gain = fitted[corner]["model_gain_mv_fc"] * 1e-3
+        cells.append(f"{channel_model.enc_electrons(microvolts * 1e-6, gain):.4g}")
+    if not any(cells):
+        raise DatasheetError(f"{folder}: no noise run at any corner of the model bench")
+    rows.append(["ENC from the noise bench's output noise and the model's gain (e)", *cells, "model"])
+
+    # Set the trim's rounding against the transistors' trimmed spread
+    slopes = trim_slopes(folder / "spec" / "trim")
+    residual = channel_model.trim_residual_fc(float(np.mean(slopes)))
+    spread = values.get("threshold_spread")
+    if spread is None or spread.statistic is None or spread.statistic[0] != TRIM_CORNER:
+        raise DatasheetError(f"{values_path}: no threshold_spread statistic at {TRIM_CORNER}")
+    _, statistic, count, trimmed = spread.statistic
+    rows.append(["Trim residual from the mean code step alone (fC)",
+                 *(f"{residual:.3g}" if corner == TRIM_CORNER else "" for corner in channel.corners), "model"])
+    rows.append([f"Threshold spread after trim, {statistic} of {count} samples (fC)",
+                 *(f"{trimmed:.3g}" if corner == TRIM_CORNER else "" for corner in channel.corners), core])
     return list_table(f"Model fitted to the {core}, bench ``{MODEL_BENCH}`` of ``signoff run "
                       f"signoff/{channel.name}.toml``", ["Figure", *channel.corners, "View"], rows)
+
+
+def read_output_noise(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    for number, line in enumerate(lines, 1):
+        match = OUTPUT_NOISE.match(line.strip())
+        if match:
+            try:
+                return float(match["microvolts"])
+            except ValueError:
+                raise DatasheetError(f"{path}:{number}: output noise is not a number") from None
+    raise DatasheetError(f"{path}: no output noise line")
+
+
+def trim_slopes(folder):
+    """Code step of each trim sample, fitted through its threshold edges."""
+    slopes = []
+    for log in sorted(folder.glob("*/command.log")):
+        edges = {}
+        for line in log.read_text().splitlines():
+            match = TRIM_EDGE.match(line.strip())
+            if match:
+                edges[int(match["code"])] = float(match["charge"])
+        if len(edges) < 2:
+            raise DatasheetError(f"{log}: fewer than two threshold edges")
+        codes = sorted(edges)
+        slopes.append(np.polyfit(codes, [edges[code] for code in codes], 1)[0])
+    if not slopes:
+        raise DatasheetError(f"{folder}: no trim samples")
+    return slopes
 
 
 def conditions_section(configurations):
