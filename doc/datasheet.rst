@@ -186,6 +186,9 @@ here.
    Magnitude of the preamplifier's input impedance at every corner, bench ``model`` of
    ``signoff run signoff/gerstrip.toml``: the extracted core, computed from its open-loop run (solid),
    and the fitted model (dashed). The model is fitted in the shaded band, which carries the crosstalk.
+   Above about 200 MHz the amplifier's further poles make the transistors' curve peak, which the
+   one-pole model does not follow. There the 18 pF of the sensor (about 30 Ohm at 300 MHz) sets the
+   input node.
 
 .. figure:: datasheet/noise.png
 

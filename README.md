@@ -31,7 +31,7 @@ hysteresis that tracks the threshold.
 The preamplifier and integrator1 are drawn (`layout/`, pictures in `doc/`), and every channel bench
 simulates their netlists extracted by Magic, with the other five blocks as schematics with estimated
 wire loads. The "Extracted core" column comes from one run of `make check` (`.ci/run` in a fresh
-clone) on this commit. Note that signoff labels these figures "on the schematic", because five blocks
+clone) on commit 274f65f, whose circuits, benches and model are those of this commit. Note that signoff labels these figures "on the schematic", because five blocks
 are still schematics; its notes list which blocks were extracted. The "Schematic" column comes from
 `signoff sim signoff/gerstrip.toml BENCH --schematic` on the same netlists, for the benches that the
 drawn blocks touch most. The "Model" figures come from the Python model (`gerstrip/model.py`), fitted
@@ -84,8 +84,8 @@ The drawn blocks pass their own configurations (SIGNOFF PASS, zero DRC errors, L
 | `gerstrip_integrator1` | 3962 um2 | 72.6 deg (ss_hot), driven by the preamplifier, loaded by integrator2 |
 
 The rows and items that are not met or not built are listed with their reasons in
-`signoff/pending`, which `make check` prints at its end. The whole of `.ci/run` took 9 min 52 s on
-8 cores.
+`signoff/pending`, which `make check` prints at its end. The whole of `.ci/run` took about 18 min on
+8 cores, of which the channel's specification run is about 14 min.
 
 ## Pins
 
