@@ -169,6 +169,10 @@ row.
        input noise lacks the fast series noise.
      - hits counted twice
      - None yet: a release level tied to the baseline, or a re-arm hold-off, is the fix proposed.
+       The tester's trim procedure on the model (white series noise, ideal comparator, 40 %
+       hysteresis) counts a second pulse on 0.12 % of the injections within one noise sigma of the
+       threshold at the chosen codes and on 0.42 % at code 8 (``make trim-procedure``). That model
+       lacks the fast series noise of the review's, so it does not settle the rate.
      - Open (``hysteresis_rate`` in ``signoff/pending``)
    * - R9
      - The holder's 3.7 uA sink on the unfiltered ``vbn`` was the largest noise source.
