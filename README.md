@@ -84,8 +84,8 @@ The drawn blocks pass their own configurations (SIGNOFF PASS, zero DRC errors, L
 | `gerstrip_integrator1` | 3962 um2 | 72.6 deg (ss_hot), driven by the preamplifier, loaded by integrator2 |
 
 The rows and items that are not met or not built are listed with their reasons in
-`signoff/pending`, which `make check` prints at its end. The whole of `.ci/run` took about 18 min on
-8 cores, of which the channel's specification run is about 14 min.
+`signoff/pending`, which `make check` prints at its end. The whole of `.ci/run` took 12 min 45 s on
+8 cores, of which the channel's specification run took 9 min 31 s and its faults 1 min 17 s.
 
 ## Pins
 
