@@ -190,18 +190,3 @@ def test_output_noise_of_a_noise_log(tmp_path):
     log.write_text("# output noise 15,004.9 uV rms\n")
     with pytest.raises(DatasheetError):
         datasheet.read_output_noise(log)
-
-
-def test_trim_slopes_through_the_edges(tmp_path):
-    for index, edges in enumerate(([0.6054, 1.1194, 1.5692], [0.5044, 1.0185, 1.4591]), 1):
-        folder = tmp_path / f"tt_sample_{index}"
-        folder.mkdir()
-        folder.joinpath("command.log").write_text("".join(
-            f"# edge at code {code}: {edge} fC\n" for code, edge in zip((0, 8, 15), edges)))
-    slopes = datasheet.trim_slopes(tmp_path)
-    assert slopes == pytest.approx([0.064253, 0.063661], abs=2e-6)
-    (tmp_path / "tt_sample_2" / "command.log").write_text("# edge at code 8: 1.0185 fC\n")
-    with pytest.raises(DatasheetError):
-        datasheet.trim_slopes(tmp_path)
-    with pytest.raises(DatasheetError):
-        datasheet.trim_slopes(tmp_path / "missing")

@@ -22,6 +22,7 @@ if str(ROOT) not in sys.path:
 
 from gerstrip.crosstalk import CrosstalkError, charge_centroid  # noqa: E402
 from gerstrip import model as channel_model  # noqa: E402
+from gerstrip import trimprocedure  # noqa: E402
 from gerstrip.model import CROSSTALK_BAND_HZ  # noqa: E402
 from gerstrip.waveform import WaveformError, read_waveform  # noqa: E402
 
@@ -52,7 +53,6 @@ TRANSISTOR_FIGURES = {"transistor_crosstalk_pct", "transistor_gain_mv_fc", "tran
 OUTPUT_NOISE = re.compile(r"^# output noise (?P<microvolts>\S+) uV rms$")
 COMPARISON_FIGURES = {"crosstalk_error_pp"}
 PRINTED_FIGURE = re.compile(r"^(?P<name>\w+) = (?P<value>\S+)$")
-TRIM_EDGE = re.compile(r"^# edge at code (?P<code>\d+): (?P<charge>\S+) fC$")
 TRIM_CORNER = "tt"
 
 # pulses
@@ -1031,8 +1031,11 @@ def model_section(channel, folder, core):
     rows.append(["ENC from the noise bench's output noise and the model's gain (e)", *cells, "model"])
 
     # Set the trim's rounding against the transistors' trimmed spread
-    slopes = trim_slopes(folder / "spec" / "trim")
-    residual = channel_model.trim_residual_fc(float(np.mean(slopes)))
+    try:
+        step = trimprocedure.read_parameters(folder).slope_mean_fc
+    except trimprocedure.ParameterError as error:
+        raise DatasheetError(str(error)) from None
+    residual = channel_model.trim_residual_fc(step)
     spread = values.get("threshold_spread")
     if spread is None or spread.statistic is None or spread.statistic[0] != TRIM_CORNER:
         raise DatasheetError(f"{values_path}: no threshold_spread statistic at {TRIM_CORNER}")
@@ -1058,24 +1061,6 @@ def read_output_noise(path):
             except ValueError:
                 raise DatasheetError(f"{path}:{number}: output noise is not a number") from None
     raise DatasheetError(f"{path}: no output noise line")
-
-
-def trim_slopes(folder):
-    """Code step of each trim sample, fitted through its threshold edges."""
-    slopes = []
-    for log in sorted(folder.glob("*/command.log")):
-        edges = {}
-        for line in log.read_text().splitlines():
-            match = TRIM_EDGE.match(line.strip())
-            if match:
-                edges[int(match["code"])] = float(match["charge"])
-        if len(edges) < 2:
-            raise DatasheetError(f"{log}: fewer than two threshold edges")
-        codes = sorted(edges)
-        slopes.append(np.polyfit(codes, [edges[code] for code in codes], 1)[0])
-    if not slopes:
-        raise DatasheetError(f"{folder}: no trim samples")
-    return slopes
 
 
 def conditions_section(configurations):
