@@ -6,6 +6,10 @@ import numpy as np
 
 ELECTRON_FC = 1.602176634e-4
 TALBOT_NODES = 24
+# Fit the preamplifier where the crosstalk is set. Below 1 MHz the bias lines bend its gain, and
+# above 100 MHz the follower and cascode poles do, so Kv here is not the DC gain and tau_p0 is not
+# Kv over the unity-gain frequency. Taking those two instead (210 and 2.19 GHz at tt) reads 10.9 %
+# crosstalk against 8.7 % on transistors.
 CROSSTALK_BAND_HZ = (1e6, 100e6)
 
 

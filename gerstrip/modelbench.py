@@ -12,7 +12,6 @@ from gerstrip.ngspice import SimulationError, run, signoff_netlist
 from gerstrip.waveform import WaveformError, read_waveform
 
 DETECTOR = 18e-12
-CROSSTALK_BAND_TEXT = "1 to 100 MHz"
 SHAPER_POLES = 5
 STEP = 10e-12
 WINDOW = 150e-9
@@ -89,6 +88,8 @@ def complex_columns(path, names):
     index = 1
     while index < len(waveform.names):
         name = waveform.names[index]
+        if index + 1 >= len(waveform.names) or waveform.names[index + 1] != name:
+            raise BenchError(f"{path}: {name} is not a complex vector")
         columns[name.lower()] = waveform.data[:, index] + 1j * waveform.data[:, index + 1]
         index += 2
     missing = [name for name in names if name not in columns]
@@ -193,7 +194,8 @@ def main():
         run(ac_deck)
         fit = fit_preamp(workdir / "preamp_ac.dat")
         preamp, shaper = fit["preamp"], fit["shaper"]
-        print(f"# fitted in {CROSSTALK_BAND_TEXT}: RF {preamp.rf / 1e3:.2f} kOhm, "
+        low, high = (frequency / 1e6 for frequency in model.CROSSTALK_BAND_HZ)
+        print(f"# fitted in {low:g} to {high:g} MHz: RF {preamp.rf / 1e3:.2f} kOhm, "
               f"Cf {preamp.cf * 1e15:.1f} fF, Cin {preamp.cin * 1e12:.3f} pF")
 
         # Predict the three strips

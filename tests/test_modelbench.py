@@ -54,6 +54,14 @@ def test_fit_needs_every_column(tmp_path):
         modelbench.fit_preamp(write_ac(tmp_path / "preamp_ac.dat", columns))
 
 
+def test_fit_refuses_a_real_column(tmp_path):
+    path = write_ac(tmp_path / "preamp_ac.dat", open_loop_columns())
+    lines = [" ".join(line.split()[:-1]) for line in path.read_text().splitlines()]
+    path.write_text("\n".join(lines))
+    with pytest.raises(modelbench.BenchError, match="complex"):
+        modelbench.fit_preamp(path)
+
+
 def test_fit_refuses_a_garbled_file(tmp_path):
     path = write_ac(tmp_path / "preamp_ac.dat", open_loop_columns())
     lines = path.read_text().splitlines()
