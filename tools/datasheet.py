@@ -459,12 +459,16 @@ def changed_inputs(report):
 
 # Areas
 
-def spice_lines(path):
-    """Logical lines of a SPICE file, continuations joined and comments dropped."""
+def read_text(path):
     try:
-        text = Path(path).read_text()
+        return Path(path).read_text()
     except OSError as error:
         raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+
+
+def spice_lines(path):
+    """Logical lines of a SPICE file, continuations joined and comments dropped."""
+    text = read_text(path)
     lines = []
     for number, line in enumerate(text.splitlines(), 1):
         line = line.split("$", 1)[0].rstrip()
@@ -596,10 +600,7 @@ def larger_neighbour(pulses):
 
 
 def read_noise_shares(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    text = read_text(path)
     shares = []
     for number, line in enumerate(text.splitlines(), 1):
         if not line.startswith("# noise share"):
@@ -615,10 +616,7 @@ def read_noise_shares(path):
 
 
 def read_charges(deck):
-    try:
-        lines = Path(deck).read_text().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {deck}: {error.strerror}") from None
+    lines = read_text(deck).splitlines()
     found = [(number, COMPOSE_CHARGES.match(line)) for number, line in enumerate(lines, 1)]
     found = [(number, match) for number, match in found if match]
     if len(found) != 1:
@@ -629,10 +627,7 @@ def read_charges(deck):
 
 def read_printed_vectors(path, names):
     """The last table that ngspice's print wrote for the named vectors."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    lines = read_text(path).splitlines()
     header = ["index", *names]
     starts = [index for index, line in enumerate(lines) if line.lower().split() == header]
     if not starts:
@@ -659,10 +654,7 @@ def read_printed_vectors(path, names):
 
 def read_printed_figures(path, names):
     """Figures that a bench printed as "name = value", the last of each name."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    lines = read_text(path).splitlines()
     figures = {}
     for number, line in enumerate(lines, 1):
         match = PRINTED_FIGURE.match(line.strip())
@@ -692,10 +684,7 @@ def run_trim(channel_run, folder):
 
 
 def read_trim_summary(path):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    lines = read_text(path).splitlines()
     summary, failures = {}, {}
     for number, line in enumerate(lines, 1):
         name, equals, value = line.partition(" = ")
@@ -718,10 +707,7 @@ def read_trim_summary(path):
 
 def read_generated_csv(path, columns):
     """Rows of a CSV file whose first line is its generator's comment."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    lines = read_text(path).splitlines()
     if not lines or not lines[0].startswith("#"):
         raise DatasheetError(f"{path}: the first line is not the generator's comment")
     reader = csv.DictReader(lines[1:])
@@ -1049,10 +1035,7 @@ def model_section(channel, folder, core):
 
 
 def read_output_noise(path):
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error.strerror}") from None
+    lines = read_text(path).splitlines()
     for number, line in enumerate(lines, 1):
         match = OUTPUT_NOISE.match(line.strip())
         if match:
