@@ -16,7 +16,7 @@ RUNS ?= build/signoff
 .PHONY: run check test signoff tables layout pictures trim-procedure datasheet clean
 
 # three-strip channel at tt: crosstalk, peaking time and pulse counts
-run: $(VENV)/.done
+run: layout $(VENV)/.done
 	signoff sim signoff/gerstrip.toml xtalk --corner tt
 
 check: layout test signoff

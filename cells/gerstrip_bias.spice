@@ -1,6 +1,6 @@
 * gerstrip bias
 
-.subckt gerstrip_bias iref ithr cal inj ith vbp vpi vcas vbn vbnt vbnc vbl vth vdd vss
+.subckt gerstrip_bias iref ithr cal inj ith vbp vpi vcas vbn vbnt vbl vth vdd vss
 
 * reference diode, 10 uA from the iref pin
 XNREF iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

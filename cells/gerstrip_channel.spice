@@ -3,7 +3,7 @@
 .subckt gerstrip_channel in cal out trim3 trim2 trim1 trim0 iref ithr vdd vss
 
 * bias and calibration
-Xbias iref ithr cal in ith vbp vpi vcas vbn vbnt vbnc vbl vth vdd vss gerstrip_bias
+Xbias iref ithr cal in ith vbp vpi vcas vbn vbnt vbl vth vdd vss gerstrip_bias
 
 * shaper
 Xpre in pre pre vbp vpi vcas vbn vdd vss gerstrip_preamp
@@ -12,8 +12,8 @@ Xint2 sh1 sh2 sh2 vbp vpi vcas vbn vdd vss gerstrip_integrator2
 Xbl sh2 vbl hold vbp vbn vdd vss gerstrip_baseline
 
 * threshold and discriminator
-Xdac trim3 trim2 trim1 trim0 ith vbnt vbnc vdd vss gerstrip_trimdac
-Xdisc sh2 vth ith out vbp vbn vdd vss gerstrip_discriminator
+Xdac trim3 trim2 trim1 trim0 ith vbnt vdd vss gerstrip_trimdac
+Xdisc sh2 vth ith out vbp vdd vss gerstrip_discriminator
 
 * estimated wire loads of the blocks still schematic
 Cw_sh2 sh2 vss 30f

@@ -1,7 +1,6 @@
 * gerstrip discriminator
 
-.subckt gerstrip_discriminator in vth ith out vbp vbn vdd vss
-* Note that vbn is not used inside this cell, because the second stage runs from mirrored load currents.
+.subckt gerstrip_discriminator in vth ith out vbp vdd vss
 
 * threshold current sense
 * The sinks on ith (Ithr and the trim DAC) draw from a pfet diode here, not from vth. One copy of their current

@@ -7,11 +7,10 @@ XMswitch high enable low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0
 XMcascode ith vcas high vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nfet_01v8 L 1 gm/ID 18 table point (0.74 uA/um), so its Vgs and Vdsat stay small
 .ends gerstrip_trimdac_unit
 
-.subckt gerstrip_trimdac trim3 trim2 trim1 trim0 ith vbn vbnc vdd vss
-* Note that vbnc is not used, because the cascodes get their gate from the generator below.
+.subckt gerstrip_trimdac trim3 trim2 trim1 trim0 ith vbn vdd vss
 
 * cascode gate
-* The DAC makes its own cascode gate, one long-diode Vgs up, so the sinks keep their headroom whatever vbnc does.
+* The DAC makes its own cascode gate, one long-diode Vgs up, so the sinks keep their headroom at every corner.
 * The switch sits under the cascode, where its gate has a volt of drive at 1.62 V.
 XMrefsink gate vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=6.5 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ copy of a unit sink
 XMrefload gate gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pfet_01v8_lvt L 4 gm/ID 9 table point (0.22 uA/um), a small Vdsat under the 1.2 V cascode gate at 1.62 V

@@ -34,13 +34,13 @@ Rcal cal 0 50
 Cdet in 0 {detector}
 
 * channel from its blocks, the preamplifier's loop opened at fb
-Xbias iref ithr cal in ith vbp vpi vcas vbn vbnt vbnc vbl vth vdd 0 gerstrip_bias
+Xbias iref ithr cal in ith vbp vpi vcas vbn vbnt vbl vth vdd 0 gerstrip_bias
 Xpre in pre pre_fb vbp vpi vcas vbn vdd 0 gerstrip_preamp
 Xint1 pre sh1 sh1 hold vbp vpi vcas vbn vdd 0 gerstrip_integrator1
 Xint2 sh1 sh2 sh2 vbp vpi vcas vbn vdd 0 gerstrip_integrator2
 Xbl sh2 vbl hold vbp vbn vdd 0 gerstrip_baseline
-Xdac t3 t2 t1 t0 ith vbnt vbnc vdd 0 gerstrip_trimdac
-Xdisc sh2 vth ith out vbp vbn vdd 0 gerstrip_discriminator
+Xdac t3 t2 t1 t0 ith vbnt vdd 0 gerstrip_trimdac
+Xdisc sh2 vth ith out vbp vdd 0 gerstrip_discriminator
 Cl out 0 20f
 Xp_pre pre pre_fb tian_probe
 

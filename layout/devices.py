@@ -1,5 +1,6 @@
 # SKY130 device drawing for gdstk
 
+import datetime
 import os
 import sys
 
@@ -27,6 +28,9 @@ STACK = ["li", "m1", "m2", "m3", "m4"]
 WIRE = {"li": 0.17, "m1": 0.3, "m2": 0.3, "m3": 0.4, "m4": 0.4}
 
 GRID = 0.005
+
+# Written into every GDS in place of the build time, so a rebuild gives the same bytes
+TIMESTAMP = datetime.datetime(2000, 1, 1)
 
 
 def snap(value):
@@ -310,5 +314,5 @@ def write(build, cell_name):
     output = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "gds", cell_name + ".gds")
     os.makedirs(os.path.dirname(output), exist_ok=True)
     print(f"write {output}")
-    build().write_gds(output)
+    build().write_gds(output, timestamp=TIMESTAMP)
     return 0
