@@ -66,13 +66,14 @@ XR5 c5 vss vss sky130_fd_pr__res_high_po w=0.35 l=29.4
 * The DAC's switching kicks its sink gates, so it gets its own vbn copy and the amplifiers' sinks stay quiet.
 XP6 vbnt pd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XN9 vbnt vbnt vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=1 ad=0.84 as=0.84 pd=6.38 ps=6.38
-* 10 uA in 2.9 um rather than 5 um raises each DAC unit to about 0.7 uA, for a trim range of 3 sigma of the untrimmed spread
+* 10 uA in 2.9 um rather than 5 um sets each DAC unit, a 0.55/14 sink, to about 0.17 uA, a trim step of about 0.07 fC
 
 * threshold current mirror
 XN6 ithr ithr vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XN7 c7 ithr vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XN8 ith vbnc c7 vss sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.986 as=0.986 pd=7.38 ps=7.38
-* 4.8 uA at the DAC cascodes' density, so c7 also sits at 0.25 V
+XN8 ith vbnc c7 vss sky130_fd_pr__nfet_01v8 w=6.8 l=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
+* 2.35 uA for 1 fC; at the 10.6 uA of a 4 fC threshold 6.8 um runs at the density of XN5, so c7 still sits
+* near 0.3 V and XN7 keeps its headroom at the slow, cold crossing
 
 * output filters
 * Every line that reaches an amplifier leaves through 300k. With the amplifiers' own filter capacitors

@@ -5,12 +5,12 @@
 * threshold current sense
 * The sinks on ith (Ithr and the trim DAC) draw from a pfet diode here, not from vth. One copy of their current
 * returns to vth and one sets the drop across Rth, so vth carries no net current and stays at the level of vbl.
-XMsense ith ith vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 10.6 uA at code 8, pfet_01v8_lvt L 4 gm/ID 8 table point (0.30 uA/um); lvt holds ith above 0.74 V at 1.62 V
+XMsense ith ith vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ up to 11.2 uA at 4 fC and code 15, pfet_01v8_lvt L 4 gm/ID 8 table point (0.30 uA/um); lvt holds ith above 0.74 V at 1.62 V
 XMreturn vth ith vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched to XMsense; L 4 keeps the 0.5 V longer Vds under 2 % of current
 XMcopy mirror ith vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ half of XMsense, so the nfet mirror runs at half current
 
 * nfet mirror, 1:2 by repeated units
-XMdiode1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.07 uA per unit at code 8, nfet_01v8 L 4 gm/ID 10 table point (1.16 uA/um)
+XMdiode1 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.23 uA per unit at 1 fC and 1.0 uA at 4 fC, about the nfet_01v8 L 4 gm/ID 10 table point (1.16 uA/um) at the top
 XMdiode2 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdiode3 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMdiode4 mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -27,12 +27,17 @@ XMsink9 steer mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=
 XMsink10 steer mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * threshold resistor
-XRth vth ref vss sky130_fd_pr__res_high_po w=0.69 l=7.7 $ 4.15 kOhm, 10.6 uA at code 8 puts the edge at 1.0 fC of calibration charge
+* Four units of XRin in series, 17.7 kOhm, so Ithr alone sets the threshold at code 8: 2.35 uA puts the edge at
+* 1.0 fC of calibration charge and 10.6 uA at 4 fC.
+XRth1 vth rth1 vss sky130_fd_pr__res_high_po w=0.69 l=8.46 $ 4.42 kOhm unit
+XRth2 rth1 rth2 vss sky130_fd_pr__res_high_po w=0.69 l=8.46 $ matched to XRth1
+XRth3 rth2 rth3 vss sky130_fd_pr__res_high_po w=0.69 l=8.46 $ matched to XRth1
+XRth4 rth3 ref vss sky130_fd_pr__res_high_po w=0.69 l=8.46 $ matched to XRth1
 
 * hysteresis
 * While out is high, four of the ten sink units draw from vth instead of ref. The threshold falls to 60 % of
 * itself, so the hysteresis is 40 % of the threshold at every code and Ithr, about one noise sigma at code 8.
-XMkeep ref buffer steer vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, 10 mV drop at 4.3 uA and 1.62 V
+XMkeep ref buffer steer vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, 10 mV drop at the 4.3 uA of a 4 fC threshold and 1.62 V
 XMshift vth out steer vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to XMkeep
 
 * tail current
@@ -42,8 +47,8 @@ XMtail3 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58
 
 * input pair
 * The pair's gate capacitance hangs from sh2 through XRin, so neither its load nor the kick of the hysteresis step
-* reaches the second integrator's loop. XRin also matches Rth on the other gate.
-XRin in sense vss sky130_fd_pr__res_high_po w=0.69 l=10 $ 5.2 kOhm
+* reaches the second integrator's loop. XRin is one unit of Rth.
+XRin in sense vss sky130_fd_pr__res_high_po w=0.69 l=8.46 $ 4.42 kOhm, matched to XRth1
 * The wells are tied to the tail to avoid body effect, because the pair must run at a 0.45 V common mode from 1.62 V.
 XMin left sense tail tail sky130_fd_pr__pfet_01v8_lvt w=208 l=0.5 ad=60.32 as=60.32 pd=416.58 ps=416.58 $ 15 uA at the edge, near the pfet_01v8_lvt L 0.5 gm/ID 17 table point (0.09 uA/um); 104 um2 for 1.7 mV sigma offset
 XMref right ref tail tail sky130_fd_pr__pfet_01v8_lvt w=208 l=0.5 ad=60.32 as=60.32 pd=416.58 ps=416.58 $ matched to XMin

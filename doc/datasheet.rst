@@ -9,8 +9,9 @@ A transimpedance preamplifier (RF 40 kOhm with Cf 250 fF, 10 ns) takes the strip
 CR-RC2 shaper of two integrators follows, each with an input T-network of MOS capacitors, and a
 baseline holder keeps the shaper output ``sh2`` at the level ``vbl``. A continuous-time
 discriminator compares ``sh2`` with a threshold that hangs from ``vth``, a follower of ``vbl``, so
-neither a trim code nor ``ithr`` moves the held baseline. A 4-bit trim DAC adds to the threshold
-current, and the bias cell makes every gate voltage from two input currents.
+neither a trim code nor ``ithr`` moves the held baseline. ``ithr`` sets the threshold at trim code 8,
+a 4-bit trim DAC adds or takes away up to eight of its units about that code, and the bias cell
+makes every gate voltage from two input currents.
 
 The strip collects holes, so a hit is positive charge into ``in``. The preamplifier and both
 integrators invert, so ``sh2`` falls from its baseline, and ``out`` is high while ``sh2`` is below
@@ -46,13 +47,13 @@ Pins
      - high while the shaper is past the threshold
    * - ``trim3`` to ``trim0``
      - CMOS inputs
-     - static trim code, 0 to 15, a higher code raises the threshold
+     - static trim code, 0 to 15, code 8 adds nothing and a higher code raises the threshold
    * - ``iref``
      - current input
      - 10 uA into a diode-connected NMOS
    * - ``ithr``
      - current input
-     - global threshold current, 4.8 uA nominal
+     - global threshold current, 2.35 uA for 1.0 fC at code 8, 0 to 10.6 uA for about 0 to 4 fC
    * - ``vdd``, ``vss``
      - supply
      - 1.62 to 1.98 V
@@ -74,14 +75,17 @@ Using the channel
 -----------------
 
 Bias and threshold
-   Drive ``iref`` with 10 uA and ``ithr`` with 4.8 uA. The bias cell mirrors both currents and
-   filters every line that it sends to an amplifier below 100 kHz. ``ithr`` is global, so it moves
-   the threshold of every channel that it feeds, and code 8 sits in the middle of the trim range.
+   Drive ``iref`` with 10 uA and ``ithr`` with 2.35 uA for a threshold of 1.0 fC. The bias cell
+   mirrors both currents and filters every line that it sends to an amplifier below 100 kHz.
+   ``ithr`` is global, so it moves the threshold of every channel that it feeds. At code 8 the
+   threshold follows ``ithr`` alone, from about 0.1 fC with no current to 4.0 fC at 10.6 uA
+   (tt, 27 C).
 
 Trim code
-   ``trim3`` to ``trim0`` are static. Each code step adds one unit of the DAC's current to the
-   threshold current, so the threshold rises with the code. The DAC has its own sink reference, and
-   a code step moves the held baseline by less than the limit of row ``vbl_step``.
+   ``trim3`` to ``trim0`` are static. The DAC holds eight fixed units against the code's units, so
+   code 8 adds nothing, code 0 takes eight units from the threshold current and code 15 adds seven.
+   The threshold rises with the code. The DAC has its own sink reference, and a code step moves the
+   held baseline by less than the limit of row ``vbl_step``.
 
 Calibration
    A voltage step on ``cal`` injects 100 fF times the step into ``in`` (10 mV per fC). A rising step

@@ -185,15 +185,16 @@ row.
      - The holder's 25:1 divider mismatch gave 0.155 fC of spread before trim.
      - threshold_spread fails in production
      - A pair of 40 um2 per side with lvt cascodes and a long mirror, no division.
-     - ``trim``, 30 samples: 0.080 fC before trim (row ``threshold_spread_before_trim``), 0.021 fC
-       after, ideal codes 5.1 to 10.6
+     - ``trim``, 30 samples: 0.070 fC before trim (row ``threshold_spread_before_trim``), 0.019 fC
+       after, ideal codes 5.8 to 10.0 (since T1)
    * - R11
      - The threshold current flowed out of ``vbl``, which moved 12.3 mV from code 0 to 15.
      - trim scan reads wrong until the holder settles
      - ``vth``, a flipped follower of the ``vbl`` branch, is the top of Rth, and the discriminator
        returns a copy of the threshold current to it, so it carries no net current. ``vbl`` passes
        100 kOhm and 1.7 pF.
-     - ``vblstep``: 0.08 to 0.14 mV over the corners (row ``vbl_step``)
+     - ``vblstep``: 0.020 mV at tt and 0.032 mV at ss_hot since the trim became signed (row
+       ``vbl_step``, T1)
    * - R12
      - The injector reference was one 0.5 x 0.5 um pfet whose sink left saturation at ss_cold.
      - supply and Kv at ss_cold
@@ -209,7 +210,7 @@ row.
      - threshold drifts about 2 codes from a room-temperature trim
      - None yet: a pair whose source sits higher above its loads is the fix proposed.
      - Open (``discriminator_pair_hot`` in ``signoff/pending``); ``threshold`` prints the untrimmed
-       threshold at code 8 at every locked corner (1.00 to 1.06 fC)
+       threshold at code 8 at every locked corner (1.00 to 1.05 fC since T1)
    * - L1
      - The drawn preamplifier couples 12.3 fF from ``fb`` to ``in``, 5 % on top of Cf, and the drawn
        blocks add about 0.8 ns of peaking time.
@@ -235,3 +236,13 @@ row.
      - offsets pessimistic, holder range and noise larger than needed
      - None: the pessimism is kept, and the holder is sized for it.
      - ``trim``, 30 samples
+   * - T1
+     - A shared 8-bit DAC is to drive ``ithr``. With code 8 adding 5.8 uA of trim current, Ithr from 0
+       to 10.6 uA moved the threshold only from 0.61 to 1.48 fC, and a large Ithr took the sense
+       diode's overdrive out of the trim cascodes' headroom.
+     - threshold range too narrow for the shared DAC
+     - The trim is signed about code 8 (eight fixed units against the code's units, returned to
+       ``ith`` through a pfet mirror), the units are a quarter of their old current, and Rth is
+       17.7 kOhm, so Ithr alone sets the threshold at code 8: 2.35 uA for 1.0 fC.
+     - ``threshold --at ithr=0,2.65u,10.6u`` at tt: 0.08, 1.11 and 4.03 fC; ``headroom`` adds Ithr
+       10.6 uA at code 15 at every corner; ``trim``, 30 samples

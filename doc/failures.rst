@@ -280,3 +280,97 @@ The tester's trim procedure first scanned codes 0, 8 and 15 like the transistor 
 0 the model's threshold is 0.50 fC, under two noise sigma at tt, and noise alone fired in 30 % of
 the gates without charge, so 928 of 1000 model channels had no usable 50 % point there
 (``make trim-procedure``, model). The tester now scans codes 4, 8 and 15.
+
+Threshold set by Ithr alone
+---------------------------
+
+The threshold was Rth times the sum of Ithr and the trim current, with Rth 4.15 kOhm and fifteen
+unit sinks of about 0.73 uA, so code 8 already added 5.8 uA and Ithr 4.8 uA gave 1.0 fC. At code 8
+Ithr of 0, 2.65 and 10.6 uA gave 0.612, 0.836 and 1.482 fC (``threshold`` with ``--at
+ithr=0,2.65u,10.6u`` at tt, on a copy of the previous commit), so a shared Ithr DAC could not reach
+4 fC, and a large Ithr would have cut into the trim cascodes' headroom through the sense diode's
+overdrive.
+
+The trim is now signed. Eight always-on units of the DAC feed a pfet mirror that returns their
+current to ``ith``, so code 8 adds nothing, code 0 takes eight units away and code 15 adds seven.
+The units are 0.55/14 sinks of about 0.17 uA (were 1.1/6.5), and Rth is four 4.42 kOhm units in
+series, 17.7 kOhm. XRin became one such unit (4.42 kOhm, was 5.12 kOhm), so that Rth and XRin can
+be matched in one row of equal segments. Ithr of 2.35 uA gives 1.0 fC at code 8 at tt, and every
+bench now drives that. Along the way:
+
+- Three units of 5.42 kOhm (16.3 kOhm) gave only 3.68 fC at 10.6 uA (``threshold --at``, tt),
+  because the threshold in fC grows about 6 % less than the drop across Rth between 1 and 4 fC.
+  Four units of 4.42 kOhm give 4.00 fC there.
+- At a quarter of the old current the DAC's two L 10 diodes set its cascode gate at 0.84 V, which
+  left the unit sinks 33 mV of headroom at tt (hand-run operating point). The copy into the diodes
+  is now three times the reference load (XMrefcopy 3/4 against XMrefload 1/4).
+- The first fixed mirror, 4/8 lvt devices, left its copy -5.2 mV of headroom at ff, 1.62 V, 105 C
+  with res and cap high at 1 fC, because the sense diode's Vsg falls there (``headroom`` of
+  ``signoff/gerstrip_crossings.toml``). At 8/4 the copy keeps 155.9 mV there (same bench).
+- The new 4 fC case of the headroom bench read 100.9 mV on the Ithr mirror's XN7 at ss, 1.98 V,
+  -40 C with res and cap low. Its cascode XN8 is now 6.8 um (was 3.4), which gives 139.3 mV.
+- The baseline now moves 0.032 mV on a code step at ss_hot, which signoff took for a figure
+  printed in volts. The ``vblstep`` bench lists ``vbl_step_mv`` as printed in its unit.
+
+The rows, all from ``signoff sim signoff/gerstrip.toml BENCH`` on the extracted preamplifier and
+integrator1 with the other blocks as schematics, before on the previous commit and after on this
+one:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 27 27
+
+   * - Figure (bench, corner)
+     - Before
+     - After
+   * - Threshold spread after trim (``trim``, 30 samples, tt)
+     - 0.0197 fC
+     - 0.0186 fC
+   * - Trim code needed (``trim``, 30 samples, tt)
+     - 5.08 to 10.56
+     - 5.78 to 10.05
+   * - Threshold spread before trim (``trim``, 30 samples, tt)
+     - 0.0801 fC
+     - 0.0699 fC
+   * - Trim step, mean of the 30 samples' fitted slopes (``trim``, tt)
+     - 0.0663 fC per code
+     - 0.0679 fC per code
+   * - Trim range, code 0 to 15, mean of the 30 samples (``trim``, tt)
+     - 0.994 fC
+     - 1.019 fC
+   * - Threshold at code 8 and Ithr 0, 2.65 and 10.6 uA (``threshold --at``, tt)
+     - 0.612, 0.836, 1.482 fC
+     - 0.079, 1.112, 4.034 fC
+   * - Threshold at code 8, nominal Ithr (``threshold``, every corner)
+     - 1.000 to 1.074 fC
+     - 0.999 (tt) to 1.046 fC (ss_cold)
+   * - Least headroom (``headroom``, every corner)
+     - 102.0 mV (ss_cold)
+     - 102.0 mV (ss_cold); at 4 fC and code 15 the DAC keeps at least 134.6 mV (ff_cold)
+   * - Baseline move on a code step (``vblstep``)
+     - 0.14 mV (ss_hot)
+     - 0.032 mV (ss_hot), 0.020 mV (tt)
+   * - Supply current (``supply``, tt)
+     - 1.448 mA
+     - 1.424 mA
+   * - Pulse errors, three strips (``xtalk``, every corner)
+     - 0
+     - 0
+   * - Hits with a second pulse (``multipulse``, tt and ss_hot)
+     - 0
+     - 0
+
+The trim step is the slope of the straight line through each sample's edges at codes 0, 8 and 15,
+as the trim bench fits it, averaged over the 30 samples. The threshold at Ithr 0 is the
+discriminator's own offset and overdrive, as no current flows through Rth.
+
+The peaking time moved with the threshold change: 23.43 to 24.08 ns at tt, 27.88 to 26.48 ns at
+ss_hot, 25.98 to 26.83 ns at ss_cold and 19.98 to 20.28 ns at ff_cold (``xtalk``), and at the
+crossed corners 29.53 ns (unchanged) and 18.23 to 18.63 ns. The shaper did not change. ``ref`` now
+hangs from 17.7 kOhm and follows the pair's common source through XMref's gate, so the comparator
+fires about 1 ns later (70.8 against 71.8 ns at tt), and the hysteresis step that couples back into
+``sh2`` lands nearer the flat top of the pulse, where it moves the sample of the largest excursion.
+Crosstalk moved by at most 0.02 points at the locked corners, and from 7.51 to 8.07 % at ss, 1.98 V,
+-40 C, where the previous circuit's ``sh2`` was still settling by about 0.5 mV when the hit came,
+which hid part of the neighbour's excursion. With XRin put back at 5.12 kOhm both figures moved by
+0.05 ns and 0.01 points at most (``xtalk``, tt and the low crossing), so XRin is not the cause.

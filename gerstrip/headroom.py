@@ -17,9 +17,14 @@ DEVICES = [
     ("xint2", "gerstrip_integrator2", ["XM1", "XMC", "XML", "XMI", "XMS"]),
     ("xdisc", "gerstrip_discriminator", ["XMtail1", "XMtail2"]),
     ("xbias", "gerstrip_bias", ["XN1", "XN2", "XN7", "XN8", "XN11", "XP3", "XP5", "XP6", "XPV", "XPF", "XMS"]),
+    ("xdac", "gerstrip_trimdac", ["XMfixcopy"]),
     ("xdac.xunit14", "gerstrip_trimdac_unit", ["XMsink", "XMcascode"]),
+    ("xdac.xfixed7", "gerstrip_trimdac_unit", ["XMsink", "XMcascode"]),
     ("xbl", "gerstrip_baseline", ["XMN", "XMP", "XNR"]),
 ]
+
+# Ithr for 1 fC at code 8, and for 4 fC, where the sense diode's overdrive leaves the DAC the least room
+CASES = (("ithr_1fc", "2.35u"), ("ithr_4fc", "10.6u"))
 
 BENCH = """
 .include {root}/cells/gerstrip_channel.spice
@@ -27,7 +32,7 @@ BENCH = """
 * supply and references
 Vdd vdd 0 {{vdd}}
 Iref vdd iref 10u
-Ithr vdd ithr 4.8u
+Ithr vdd ithr {ithr}
 
 * trim code 15 draws the most current through the threshold sinks
 Vhigh high 0 {{vdd}}
@@ -107,25 +112,32 @@ def probes(netlist_text, cells_dir):
     return names
 
 
-def write_deck(path, names, root):
-    lines = [".control", "set num_threads=1", "op", "let least = 10"]
-    for label, name in names:
-        lines += [f"let margin = abs(@{name}[vds]) - abs(@{name}[vdsat])",
-                  "let margin_mv = margin*1000",
-                  f'echo "margin {label} $&margin_mv"',
-                  "if margin < least", "  let least = margin", "end"]
-    lines += ["let headroom_mv = least*1000", 'echo "least $&headroom_mv"', ".endc", ".end"]
-    path.write_text("gerstrip DC headroom\n" + signoff_netlist() + BENCH.format(root=root)
-                    + "\n".join(lines) + "\n")
+def control(names, cases=CASES):
+    """Control section: an operating point and every device's margin for each case."""
+    lines = [".control", "set num_threads=1"]
+    for case, current in cases:
+        lines += [f"alter ithr dc = {current}", "op"]
+        for label, name in names:
+            lines += [f"let margin_mv = (abs(@{name}[vds]) - abs(@{name}[vdsat]))*1000",
+                      f'echo "margin {case} {label} $&margin_mv"']
+        lines.append("destroy $curplot")
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def parse_margins(log, names):
+def write_deck(path, names, root, cases=CASES):
+    path.write_text("gerstrip DC headroom\n" + signoff_netlist() + BENCH.format(root=root, ithr=cases[0][1])
+                    + control(names, cases))
+
+
+def parse_margins(log, names, cases=CASES):
+    """Margins in mV by case and device label."""
     margins = {}
-    for label, _ in names:
-        match = re.search(rf"^margin {re.escape(label)} (\S+)$", log, re.MULTILINE)
-        if match is None:
-            raise HeadroomError(f"no margin printed for {label}")
-        margins[label] = float(match.group(1))
+    for case, _ in cases:
+        for label, _ in names:
+            match = re.search(rf"^margin {re.escape(case)} {re.escape(label)} (\S+)$", log, re.MULTILINE)
+            if match is None:
+                raise HeadroomError(f"no margin printed for {label} at {case}")
+            margins[case, label] = float(match.group(1))
     return margins
 
 
@@ -136,14 +148,18 @@ def main():
         names = probes(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), root / "cells")
         deck = workdir / "headroom.sp"
         write_deck(deck, names, root)
-        print(f"# operating point with {len(names)} devices", flush=True)
+        print(f"# operating points at {', '.join(f'Ithr {current}A' for _, current in CASES)}, trim code 15, "
+              f"{len(names)} devices", flush=True)
         margins = parse_margins(run(deck), names)
     except (KeyError, OSError, ValueError, HeadroomError, SimulationError) as error:
         print(f"headroom: error: {error}", file=sys.stderr)
         return 1
 
-    for label, margin in sorted(margins.items(), key=lambda item: item[1]):
-        print(f"# {label} {margin:.1f} mV")
+    for case, _ in CASES:
+        least = min(margin for (where, _), margin in margins.items() if where == case)
+        print(f"# least at {case}: {least:.1f} mV")
+    for (case, label), margin in sorted(margins.items(), key=lambda item: item[1]):
+        print(f"# {case} {label} {margin:.1f} mV")
     print(f"headroom_mv = {min(margins.values()):.2f}")
     return 0
 

@@ -15,13 +15,23 @@ HIGH_FC = 2.4
 STEPS = 8
 VOLTS_PER_FC = 0.01  # 100 fF calibration capacitor
 
+# Ithr for 1.0 fC at code 8 at tt; a run with --at ithr=AMPS sets another
+ITHR = "2.35u"
+ITHR_VALUE = re.compile(r"^\d+(\.\d*)?([eE][-+]?\d+)?[munp]?$")
+
+# The threshold bench also runs from Ithr 0 to 4 fC, so it brackets wider, from a small negative charge that
+# never fires a threshold at or above zero, and takes more steps.
+THRESHOLD_LOW_FC = -0.25
+THRESHOLD_HIGH_FC = 4.8
+THRESHOLD_STEPS = 11
+
 BENCH = """
 .include {root}/cells/gerstrip_channel.spice
 
 * supply and references
 Vdd vdd 0 {{vdd}}
 Iref vdd iref 10u
-Ithr vdd ithr 4.8u
+Ithr vdd ithr {ithr}
 
 * trim pins through 1k drivers
 Vt3 d3 0 0
@@ -86,19 +96,27 @@ def code_bits(code, vdd):
     return {f"bit{bit}": f"{vdd}" if code >> bit & 1 else "0" for bit in range(4)}
 
 
-def write_deck(path, codes, vdd):
+def ithr():
+    """Threshold current of the run, from --at ithr=AMPS or the nominal."""
+    value = os.environ.get("SIGNOFF_ITHR", ITHR).strip()
+    if not ITHR_VALUE.match(value):
+        raise ValueError(f"Ithr {value!r} is not a current such as 2.35u")
+    return value
+
+
+def write_deck(path, codes, vdd, current=ITHR, bracket=(LOW_FC, HIGH_FC), steps=STEPS):
     root = Path.cwd()
     searches = []
     for code in codes:
-        searches.append(SEARCH.format(code=code, low=LOW_FC * VOLTS_PER_FC, high=HIGH_FC * VOLTS_PER_FC,
-                                      steps=" ".join(str(step) for step in range(STEPS)),
+        searches.append(SEARCH.format(code=code, low=bracket[0] * VOLTS_PER_FC, high=bracket[1] * VOLTS_PER_FC,
+                                      steps=" ".join(str(step) for step in range(steps)),
                                       half=vdd / 2, **code_bits(code, vdd)))
     control = ".control\nset num_threads=1\nsave v(out)\n" + "".join(searches) + ".endc\n.end\n"
-    path.write_text("gerstrip threshold-edge search\n" + signoff_netlist() + BENCH.format(root=root)
-                    + control)
+    path.write_text("gerstrip threshold-edge search\n" + signoff_netlist()
+                    + BENCH.format(root=root, ithr=current) + control)
 
 
-def parse_edges(log, codes, vdd):
+def parse_edges(log, codes, vdd, bracket=(LOW_FC, HIGH_FC)):
     edges = {}
     for code in codes:
         brackets = re.findall(rf"^bracket_{code} (\S+) (\S+)$", log, re.MULTILINE)
@@ -106,7 +124,7 @@ def parse_edges(log, codes, vdd):
             raise SearchError(f"code {code}: bracket runs missing from the log")
         (_, low_top), (_, high_top) = brackets
         if float(low_top) > vdd / 2 or float(high_top) < vdd / 2:
-            raise SearchError(f"code {code}: the edge is not between {LOW_FC} and {HIGH_FC} fC")
+            raise SearchError(f"code {code}: the edge is not between {bracket[0]} and {bracket[1]} fC")
         match = re.search(rf"^edge_{code} (\S+)$", log, re.MULTILINE)
         if match is None:
             raise SearchError(f"code {code}: no edge in the log")
@@ -114,11 +132,11 @@ def parse_edges(log, codes, vdd):
     return edges
 
 
-def search(codes, vdd, workdir, name):
+def search(codes, vdd, workdir, name, current=ITHR, bracket=(LOW_FC, HIGH_FC), steps=STEPS):
     deck = workdir / f"{name}.sp"
-    write_deck(deck, codes, vdd)
-    print(f"# searching codes {', '.join(map(str, codes))}", flush=True)
-    return parse_edges(run(deck), codes, vdd)
+    write_deck(deck, codes, vdd, current, bracket, steps)
+    print(f"# searching codes {', '.join(map(str, codes))} at Ithr {current}A", flush=True)
+    return parse_edges(run(deck), codes, vdd, bracket)
 
 
 def threshold_at_default_code():
@@ -126,7 +144,9 @@ def threshold_at_default_code():
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         workdir = Path(os.environ["SIGNOFF_DIR"])
-        edge = search((DEFAULT_CODE,), vdd, workdir, "threshold")[DEFAULT_CODE]
+        current = ithr()
+        edge = search((DEFAULT_CODE,), vdd, workdir, "threshold", current,
+                      (THRESHOLD_LOW_FC, THRESHOLD_HIGH_FC), THRESHOLD_STEPS)[DEFAULT_CODE]
     except (KeyError, ValueError, OSError, SearchError, SimulationError) as error:
         print(f"trimsearch: error: {error}", file=sys.stderr)
         return 1
@@ -145,11 +165,12 @@ def main():
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         workdir = Path(os.environ["SIGNOFF_DIR"])
-        edges = search(MEASURED_CODES, vdd, workdir, "measure")
+        current = ithr()
+        edges = search(MEASURED_CODES, vdd, workdir, "measure", current)
         codes = list(edges)
         thresholds = [edges[code] for code in codes]
         code = choose_code(codes, thresholds)
-        trimmed = search((code,), vdd, workdir, "trimmed")[code]
+        trimmed = search((code,), vdd, workdir, "trimmed", current)[code]
     except (KeyError, ValueError, OSError, SearchError, SimulationError, TrimError) as error:
         print(f"trimsearch: error: {error}", file=sys.stderr)
         return 1

@@ -2,7 +2,7 @@
 
 import pytest
 
-from gerstrip.headroom import HeadroomError, locate, mos_instances, parse_margins, subcircuits
+from gerstrip.headroom import CASES, HeadroomError, control, locate, mos_instances, parse_margins, subcircuits
 
 SCHEMATIC = """* block
 .subckt block in out vdd vss
@@ -51,11 +51,29 @@ def test_unknown_or_unmatched_devices_fail():
         locate("XM1", devices(SCHEMATIC), devices(rewired))
 
 
+NAMES = [("xpre.xm1", "m.x1.xpre.x2.mnfet"), ("xpre.xml", "m.x1.xpre.x0.mpfet")]
+ONE_CASE = (("ithr_1fc", "2.35u"),)
+
+
 def test_margins_are_read_and_a_missing_one_fails():
-    names = [("xpre.xm1", "m.x1.xpre.x2.mnfet"), ("xpre.xml", "m.x1.xpre.x0.mpfet")]
-    log = "margin xpre.xm1 229.3\nmargin xpre.xml -12.5\n"
-    assert parse_margins(log, names) == {"xpre.xm1": 229.3, "xpre.xml": -12.5}
+    log = "margin ithr_1fc xpre.xm1 229.3\nmargin ithr_1fc xpre.xml -12.5\n"
+    assert parse_margins(log, NAMES, ONE_CASE) == {("ithr_1fc", "xpre.xm1"): 229.3, ("ithr_1fc", "xpre.xml"): -12.5}
     with pytest.raises(HeadroomError):
-        parse_margins("margin xpre.xm1 229.3\n", names)
+        parse_margins("margin ithr_1fc xpre.xm1 229.3\n", NAMES, ONE_CASE)
     with pytest.raises(ValueError):
-        parse_margins("margin xpre.xm1 229.3\nmargin xpre.xml nan?\n", names)
+        parse_margins("margin ithr_1fc xpre.xm1 229.3\nmargin ithr_1fc xpre.xml nan?\n", NAMES, ONE_CASE)
+
+
+def test_both_threshold_cases_are_run_and_read():
+    # Ithr for 1 fC and for 4 fC at code 8, each at trim code 15
+    assert [current for _, current in CASES] == ["2.35u", "10.6u"]
+    deck = control(NAMES)
+    alters = [deck.index(f"alter ithr dc = {current}\nop\n") for _, current in CASES]
+    assert alters == sorted(alters)
+    log = "".join(f"margin {case} {label} {100 + index}\n" for index, (case, _) in enumerate(CASES) for label, _ in NAMES)
+    margins = parse_margins(log, NAMES)
+    assert margins[("ithr_4fc", "xpre.xml")] == 101
+    assert len(margins) == len(CASES) * len(NAMES)
+    with pytest.raises(HeadroomError, match="at ithr_4fc"):
+        parse_margins(log.replace("margin ithr_4fc xpre.xml", "margin ithr_1fc xpre.xml"), NAMES)
+

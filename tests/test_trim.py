@@ -52,3 +52,13 @@ def test_bad_inputs_fail():
         ideal_code(CODES, [0.7, float("nan"), 1.3])
     with pytest.raises(TrimError):
         ideal_code([8, 8, 8], [1.0, 1.0, 1.0])
+
+
+def test_signed_trim_about_code_8():
+    # Code 8 adds nothing, so the line passes 1.0 fC plus the channel's offset there
+    step = 0.068
+    for offset in (-0.2, 0.0, 0.15):
+        edges = [1.0 + offset + step * (code - 8) for code in CODES]
+        assert ideal_code(CODES, edges) == pytest.approx(8 - offset / step)
+    assert choose_code(CODES, [1.0 + step * (code - 8) for code in CODES]) == 8
+    assert choose_code(CODES, [1.0 - 8.5 * step + step * (code - 8) for code in CODES]) == 15

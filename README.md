@@ -11,7 +11,7 @@ and most of it comes from an injector, which leaves the cascode branch light and
 ```
            cal ──┤100 fF├──┐
  strip ── in ──────────────┴─► preamp ──► integrator1 ──► integrator2 ──┬──► discriminator ──► out
-  4 pF to backplane          RF 40k ‖ Cf 250f  T-network:    T-network:   │     ▲ ref = vth - Rth·(Ithr + Itrim)
+  4 pF to backplane          RF 40k ‖ Cf 250f  T-network:    T-network:   │     ▲ ref = vth - Rth·(Ithr + Itrim(code - 8))
   7 pF to each neighbour     (tau_f 10 ns)     tau_f, tau_i  tau_i        │     │
                                                    ▲                      │  trim[3:0] ─► trimdac
                                                    └── baseline holder ◄──┘
@@ -23,27 +23,31 @@ integrators invert, so the shaper output (`sh2`) falls from its baseline `vbl` b
 and the discriminator's output is high while `sh2` is below its reference. The baseline holder keeps
 `sh2` at `vbl` with a loop time constant of about 5 us. The threshold hangs from `vth`, a follower of
 `vbl` to which the discriminator returns the threshold current, so a code or Ithr change leaves the
-held baseline alone. While `out` is high the threshold drops to 60 % of itself, which gives a
-hysteresis that tracks the threshold.
+held baseline alone. Ithr alone sets the threshold at code 8 (2.35 uA for 1.0 fC, 10.6 uA for 4 fC at
+tt), and the trim DAC adds or takes away up to eight of its 0.17 uA units about that code. While `out`
+is high the threshold drops to 60 % of itself, which gives a hysteresis that tracks the threshold.
 
 ## Results
 
 The preamplifier and integrator1 are drawn (`layout/`, pictures in `doc/`), and every channel bench
 simulates their netlists extracted by Magic, with the other five blocks as schematics with estimated
 wire loads. The "Extracted core" column comes from one run of `make check` (`.ci/run` in a fresh
-clone) on commit 274f65f, whose circuits, benches and model are those of this commit. Note that signoff labels these figures "on the schematic", because five blocks
-are still schematics; its notes list which blocks were extracted. The "Schematic" column comes from
+clone) on commit 274f65f, except the rows marked "rerun". The threshold became signed after that
+run, and those rows were run again one bench at a time with `signoff sim signoff/gerstrip.toml BENCH
+--corner CORNER` on the same extracted core, at the corners that their cells name (see
+`doc/failures.rst`, "Threshold set by Ithr alone"). Note that signoff labels these figures "on the
+schematic", because five blocks are still schematics; its notes list which blocks were extracted. The "Schematic" column comes from
 `signoff sim signoff/gerstrip.toml BENCH --schematic` on the same netlists, for the benches that the
 drawn blocks touch most. The "Model" figures come from the Python model (`gerstrip/model.py`), fitted
 at each corner by the `model` bench to an AC run of the extracted preamplifier and integrators.
 
 | Row | Limit | Extracted core, worst (corner) | Schematic, worst | Status |
 |---|---|---|---|---|
-| Crosstalk, 2 fC | at most 15 % | 9.95 % (ff_cold), 8.70 % at tt | 9.66 % (ff_cold) | met |
-| Crosstalk, stretch | at most 8 % | 9.95 % | 9.66 % | missed (stretch) |
-| Peaking time from the charge centroid | 18 to 30 ns | 19.98 to 27.88 ns, 23.43 ns at tt | 19.38 to 27.23 ns | met |
-| Pulse errors, three strips, 2 fC | 0 | 0 at every corner | 0 | met |
-| Wrong responses, whole-channel sequence | 0 | 0 (tt) | not run | met |
+| Crosstalk, 2 fC | at most 15 % | 9.94 % (ff_cold), 8.72 % at tt, rerun | 9.66 % (ff_cold) | met |
+| Crosstalk, stretch | at most 8 % | 9.94 %, rerun | 9.66 % | missed (stretch) |
+| Peaking time from the charge centroid | 18 to 30 ns | 20.28 to 26.83 ns, 24.08 ns at tt, rerun | 19.38 to 27.23 ns | met |
+| Pulse errors, three strips, 2 fC | 0 | 0 at every corner, rerun | 0 | met |
+| Wrong responses, whole-channel sequence | 0 | 0 (tt), rerun | not run | met |
 | Preamplifier phase margin, sensor load | at least 50 deg | 101.1 deg (ss_hot) | 98.4 deg | met |
 | Integrator1 phase margin | at least 50 deg | 72.6 deg (ss_hot) | 73.6 deg | met |
 | Integrator2 phase margin | at least 50 deg | 65.5 deg (ss_hot) | 65.5 deg | met |
@@ -51,30 +55,32 @@ at each corner by the `model` bench to an AC run of the extracted preamplifier a
 | ENC (.noise estimate) | at most 2200 e at ss_hot | 1961 e | 1959 e | met |
 | ENC, stretch | at most 1500 e at tt | 1686 e | not run | missed (stretch) |
 | Linearity 0.5 to 8 fC | within 5 % at ss_cold | 1.32 % | not run | met |
-| Threshold spread after trim (30 samples, tt) | at most 0.07 fC rms | 0.020 fC | not run | met |
-| Trim code needed (30 samples, tt) | -0.5 to 15.5 | 5.08 to 10.56 | not run | met |
-| Threshold spread before trim (30 samples, tt) | reported; project row at most 0.10 fC | 0.080 fC | not run | met |
-| Supply current, one channel | at most 1.5 mA at tt | 1.448 mA | not run | met |
+| Threshold spread after trim (30 samples, tt) | at most 0.07 fC rms | 0.019 fC, rerun | not run | met |
+| Trim code needed (30 samples, tt) | -0.5 to 15.5 | 5.78 to 10.05, rerun | not run | met |
+| Threshold spread before trim (30 samples, tt) | reported; project row at most 0.10 fC | 0.070 fC, rerun | not run | met |
+| Supply current, one channel | at most 1.5 mA at tt | 1.424 mA, rerun | not run | met |
 | Model crosstalk against transistors | within 3 pp | 0.11 pp (tt), model against the extracted core | not run | met |
 | Preamplifier open-input margin (project) | at least 50 deg | 55.2 deg (ss_hot) | 54.9 deg | met |
 | Preamplifier Kv (project) | at least 150 | 168.4 (ff_cold) | 169.0 | met |
 | Preamplifier gain-bandwidth in the crosstalk band (project, model fit) | at least 3.5 GHz | 4.07 GHz (ss_hot), model fit | not run | met |
-| Least headroom, trim code 15 (project) | at least 100 mV | 102 mV (ss_cold) | not run | met |
-| Baseline move on a code step (project) | under 1 mV | 0.14 mV (ss_hot) | not run | met |
+| Least headroom, trim code 15, Ithr for 1 fC and for 4 fC (project) | at least 100 mV | 102 mV (ss_cold), rerun | not run | met |
+| Baseline move on a code step (project) | under 1 mV | 0.032 mV (ss_hot), 0.020 mV (tt), rerun | not run | met |
 | Wrong responses after power-up (project) | 0 | 0 at every corner | not run | met |
 | Settling after power-up (project, stretch) | at most 50 us | 59.0 us (ss_hot), 29 to 41 us elsewhere | not run | missed (stretch) |
-| Hits with a second pulse under noise (project) | 0 | 0 at every corner | not run | met |
-| Threshold at code 8, untrimmed (project, reported) | none | 1.00 to 1.07 fC | not run | reported |
+| Hits with a second pulse under noise (project) | 0 | 0 at tt and ss_hot, rerun | not run | met |
+| Threshold at code 8, untrimmed (project, reported) | none | 1.00 (tt) to 1.05 fC (ss_cold), rerun | not run | reported |
 
 The datasheet (`doc/datasheet.rst`) gives every row at every corner with its view and run, the area
 and the main curves, and `make datasheet` regenerates its tables and plots from finished sign-off runs.
 
-At the crossed corners (`signoff/gerstrip_crossings.toml`, extracted core, same run), the peaking
-time is 29.53 ns with fast transistors and slow passives at 1.62 V and 105 C, and 18.23 ns with slow
-transistors and fast passives at 1.98 V and -40 C. Crosstalk is 10.03 % and 7.51 %, the least loop
-margin 54.6 deg (open input), the holder's margin at least 79.5 deg, and the least headroom 125.5 mV.
-Every crossed row is met, but the low crossing keeps only 0.2 ns of peaking margin, so the
-peaking-time select is still listed.
+At the crossed corners (`signoff/gerstrip_crossings.toml`, extracted core), the peaking time is
+29.53 ns with fast transistors and slow passives at 1.62 V and 105 C, and 18.63 ns with slow
+transistors and fast passives at 1.98 V and -40 C. Crosstalk is 10.02 % and 8.07 %, and the least
+headroom 125.5 mV (139.3 mV at the low crossing with Ithr for 4 fC). These figures come from `signoff
+sim` of `xtalk` and `headroom` after the threshold became signed. The least loop margin, 54.6 deg
+(open input), and the holder's margin of at least 79.5 deg come from the whole run. Every crossed row
+is met, but the high crossing keeps only 0.47 ns of peaking margin, so the peaking-time select is
+still listed.
 
 The drawn blocks pass their own configurations (SIGNOFF PASS, zero DRC errors, LVS match):
 
@@ -94,9 +100,9 @@ The rows and items that are not met or not built are listed with their reasons i
 | `in` | analog input | strip, positive charge, DC about 0.62 V at tt, 1 pF to `vss` inside |
 | `cal` | analog input | voltage step into 100 fF, 10 mV per fC |
 | `out` | CMOS output | high while the shaper is past threshold |
-| `trim3..trim0` | CMOS inputs | static trim code, 0 to 15; a higher code raises the threshold |
+| `trim3..trim0` | CMOS inputs | static trim code, 0 to 15; code 8 adds nothing, a higher code raises the threshold |
 | `iref` | current input | 10 uA into a diode-connected NMOS |
-| `ithr` | current input | global threshold current, 4.8 uA puts the trim range about 1.0 fC |
+| `ithr` | current input | global threshold current, 2.35 uA for 1.0 fC at code 8, 0 to 10.6 uA for about 0 to 4 fC |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 
 ## Commands
