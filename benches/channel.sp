@@ -29,7 +29,7 @@ Ihit 0 in pwl(0 0
 + 1550n 0 1550.25n 0.4u 1550.75n 0.4u 1551n 0
 + 1800n 0 1800.25n 2u 1800.75n 2u 1801n 0)
 
-X1 in cal out t3 t2 t1 t0 iref ithr vdd 0 gerstrip_channel
+X1 in cal out t3 t2 t1 t0 iref ithr vdd 0 gerstrip_channel_wired
 Cl out 0 20f
 
 

@@ -18,7 +18,7 @@ Cdet in 0 18p
 * 1 ns pulse with 0.25 ns edges carrying the charge
 Ihit 0 in pwl(0 0 50n 0 50.25n {charge/0.75n} 50.75n {charge/0.75n} 51n 0)
 
-X1 in cal out t3 t2 t1 t0 iref ithr vdd 0 gerstrip_channel
+X1 in cal out t3 t2 t1 t0 iref ithr vdd 0 gerstrip_channel_wired
 Cl out 0 20f
 
 

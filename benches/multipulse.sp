@@ -42,8 +42,8 @@ Ihit 0 in_hit dc 0 ac 1 pwl(0 0
 + 2100n 0 2100.25n 2.6667u 2100.75n 2.6667u 2101n 0
 + 2400n 0 2400.25n 1.3333u 2400.75n 1.3333u 2401n 0)
 
-Xhit in_hit cal_hit out_hit t3 t2 t1 t0 iref_hit ithr_hit vdd 0 gerstrip_channel
-Xquiet in_quiet cal_quiet out_quiet t3 t2 t1 t0 iref_quiet ithr_quiet vdd 0 gerstrip_channel
+Xhit in_hit cal_hit out_hit t3 t2 t1 t0 iref_hit ithr_hit vdd 0 gerstrip_channel_wired
+Xquiet in_quiet cal_quiet out_quiet t3 t2 t1 t0 iref_quiet ithr_quiet vdd 0 gerstrip_channel_wired
 Cl_hit out_hit 0 20f
 Cl_quiet out_quiet 0 20f
 

@@ -20,7 +20,7 @@ Ihit 0 in pwl(0 0
 + 71.5u 0 71.50025u 2.6667u 71.50075u 2.6667u 71.501u 0
 + 73u 0 73.00025u 2.6667u 73.00075u 2.6667u 73.001u 0)
 
-X1 in cal out t3 t2 t1 t0 iref ithr vdd 0 gerstrip_channel
+X1 in cal out t3 t2 t1 t0 iref ithr vdd 0 gerstrip_channel_wired
 Cl out 0 20f
 
 * The default relative tolerance leaves about 0.6 mV of slack on sh2, close to the 1 mV settling band.

@@ -17,7 +17,7 @@ Rcal cal 0 50
 * sensor load, neighbours held at ground
 Cdet in 0 18p
 
-X1 in cal out t3 t2 t1 t0 iref ithr vdd 0 gerstrip_channel
+X1 in cal out t3 t2 t1 t0 iref ithr vdd 0 gerstrip_channel_wired
 Cl out 0 20f
 
 

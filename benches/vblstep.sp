@@ -20,7 +20,7 @@ Rcal cal 0 50
 * sensor load, neighbours held at ground
 Cdet in 0 18p
 
-X1 in cal out t3 t2 t1 t0 iref ithr vdd 0 gerstrip_channel
+X1 in cal out t3 t2 t1 t0 iref ithr vdd 0 gerstrip_channel_wired
 Cl out 0 20f
 
 * The default relative tolerance leaves about 0.6 mV of slack on a 0.63 V node, as large as the figure.

@@ -36,9 +36,9 @@ Ihit 0 nhit pwl(0 0 50n 0 50.25n 2.6667u 50.75n 2.6667u 51n 0)
 Vsense nhit in_h 0
 
 * channels
-Xh in_h cal_h out_h t3 t2 t1 t0 iref_h ithr_h vdd 0 gerstrip_channel
-Xl in_l cal_l out_l t3 t2 t1 t0 iref_l ithr_l vdd 0 gerstrip_channel
-Xr in_r cal_r out_r t3 t2 t1 t0 iref_r ithr_r vdd 0 gerstrip_channel
+Xh in_h cal_h out_h t3 t2 t1 t0 iref_h ithr_h vdd 0 gerstrip_channel_wired
+Xl in_l cal_l out_l t3 t2 t1 t0 iref_l ithr_l vdd 0 gerstrip_channel_wired
+Xr in_r cal_r out_r t3 t2 t1 t0 iref_r ithr_r vdd 0 gerstrip_channel_wired
 
 * readout load
 Cl_h out_h 0 20f

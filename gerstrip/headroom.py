@@ -38,7 +38,7 @@ Rt0 high t0 1k
 Rcal cal 0 50
 Cdet in 0 18p
 
-X1 in cal out t3 t2 t1 t0 iref ithr vdd 0 gerstrip_channel
+X1 in cal out t3 t2 t1 t0 iref ithr vdd 0 gerstrip_channel_wired
 Cl out 0 20f
 """
 

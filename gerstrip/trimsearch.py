@@ -40,7 +40,7 @@ Rcal dcal cal 50
 * sensor, neighbours at AC ground
 Cdet in 0 18p
 
-X1 in cal out t3 t2 t1 t0 iref ithr vdd 0 gerstrip_channel
+X1 in cal out t3 t2 t1 t0 iref ithr vdd 0 gerstrip_channel_wired
 Cl out 0 20f
 
 """
