@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-BLOCKS := gerstrip_preamp gerstrip_integrator1
+BLOCKS := gerstrip_preamp gerstrip_integrator1 gerstrip_integrator2
 GDS := $(BLOCKS:%=build/gds/%.gds)
 PICTURES := $(BLOCKS:%=doc/%.png)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -37,6 +37,8 @@ layout: $(GDS)
 
 build/gds/%.gds: layout/%.py layout/devices.py $(VENV)/.done
 	$(PYTHON) layout/$*.py $@
+
+build/gds/gerstrip_integrator1.gds build/gds/gerstrip_integrator2.gds: layout/integrator.py
 
 # layout pictures for the documents, with the klayout module
 pictures: $(PICTURES)

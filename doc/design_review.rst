@@ -225,9 +225,12 @@ row.
      - ``headroom``; ``tests/test_headroom.py``
    * - L3
      - The planted supply fault patched the preamplifier's schematic, which no bench reads once the
-       preamplifier is drawn, so the fault went uncaught.
+       preamplifier is drawn, so the fault went uncaught. A slip in integrator2's schematic went
+       uncaught in the same way once integrator2 was drawn (1.448 mA with and without it,
+       ``supply`` at tt).
      - a fault that proves nothing
-     - The circuit fault is now a slip in integrator2, which stays a schematic.
+     - The circuit fault is now a slip in the bias cell's ``vbl`` mirror, which stays a schematic
+       (1.615 mA with it, ``supply`` at tt). It must move again when the bias cell is drawn.
      - faults check of ``signoff/gerstrip.toml`` (row ``supply_current``)
    * - M1
      - A kit device with ``m=`` takes one mismatch draw for all its fingers, so the 32-finger input

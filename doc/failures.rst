@@ -280,3 +280,62 @@ The tester's trim procedure first scanned codes 0, 8 and 15 like the transistor 
 0 the model's threshold is 0.50 fC, under two noise sigma at tt, and noise alone fired in 30 % of
 the gates without charge, so 928 of 1000 model channels had no usable 50 % point there
 (``make trim-procedure``, model). The tester now scans codes 4, 8 and 15.
+
+Integrators drawn for the channel column
+----------------------------------------
+
+The first drawing of integrator1 was 77.6 um wide with n-wells on its left and right edges, and
+its ports were labels on metal 1 and metal 2 inside the block. In the channel column each block must
+be at most 78 um wide with its n-wells 0.7 um inside its edges and a pin on metal 2 or 3 on the edge
+that faces its net. No device changed. The right column of bias filter capacitors moved 1.5 um left
+and the left one 0.5 um, which made the implant gaps between them 0.17 um (nsdm.1, psdm.1), so the
+gaps are now filled with implant. ``hold`` rises on metal 4 to the top edge, ``in`` drops on metal 2
+to the bottom edge, ``fb`` and ``out`` run to the right edge, and ``vss`` runs along the bottom and up
+the right edge to the filter capacitors' p-tap. ``out`` first ran on metal 3 0.9 um above the node
+capacitor's bottom plate (capm.2b_a, capm.11) and now runs 1.3 um above it.
+
+Integrator2 takes integrator1's amplifier and bias filters unchanged (``layout/integrator.py``). Its
+Ri of 111.6 um is drawn as four series segments of 27.9 um in one bank with RA and RB and a dummy at
+each end, and XCA as two rows of two fingers. The follower's third sink finger fits in the lower row
+under the follower's guard ring.
+
+The routing costs integrator1 1.1 to 1.3 deg of margin, mostly from the 50 um ``hold`` riser. On metal 3
+``hold`` carried 9.6 fF (3.1 fF before), on metal 4 it carries 8.0 fF, which returned 0.3 deg at tt.
+Integrator2 extracted reads 3.3 deg under its schematic. On copies of its extracted netlist with one
+group of capacitors removed, the loop bench at tt gains 0.85 deg without those of ``in``, ``fb`` and
+``out``, 0.6 deg without those of Ri's three joints, 0.6 deg without those of ``d1`` and 0.2 deg
+without those of ``sum``, and loses 1.9 deg without those of ``hz`` (``signoff sim`` on a scratch
+configuration that names the edited netlist as the extracted one).
+
+.. list-table:: Loop margin in deg, ``signoff run`` of each block's configuration, the block extracted
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Integrator1, first drawing
+     - 73.18
+     - 72.61
+     - 73.10
+     - 74.56
+   * - Integrator1, pins on its edges
+     - 71.93
+     - 71.48
+     - 71.78
+     - 73.22
+   * - Integrator2, schematic (integrator1's configuration, first drawing)
+     - 66.14
+     - 65.46
+     - 69.53
+     - 67.80
+   * - Integrator2, drawn
+     - 62.97
+     - 62.17
+     - 65.11
+     - 65.11
+
+At tt, ``signoff sim signoff/gerstrip.toml xtalk`` gave 8.70 % of crosstalk and 23.43 ns of peaking
+time with the first drawing of integrator1 and integrator2 as a schematic, and 8.70 % and 23.58 ns
+with both integrators drawn.

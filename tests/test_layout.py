@@ -32,3 +32,51 @@ def test_the_timestamp_is_not_the_build_time(tmp_path):
     assert data[8:10] == b"\x01\x02"
     assert int.from_bytes(data[10:12], "big") + 1900 == 2000
     assert gdstk.read_gds(str(tmp_path / "block.gds")).cells
+
+
+# sides of every pin in the channel column, for the blocks drawn to the column's rules
+SIDES = {
+    "gerstrip_integrator1": {"in": "bottom", "hold": "top", "out": "right", "fb": "right",
+                             "vbp": "left", "vpi": "left", "vcas": "left", "vbn": "left",
+                             "vdd": "left", "vss": "left"},
+    "gerstrip_integrator2": {"in": "right", "out": "top", "fb": "top",
+                             "vbp": "left", "vpi": "left", "vcas": "left", "vbn": "left",
+                             "vdd": "left", "vss": "left"},
+}
+PIN_LAYERS = {(69, 16): "m2", (70, 16): "m3"}
+
+
+@pytest.mark.parametrize("name", sorted(SIDES))
+def test_block_fits_the_channel_column(name, tmp_path):
+    import gdstk
+
+    build(ROOT / "layout" / f"{name}.py", tmp_path / "block.gds")
+    cell = gdstk.read_gds(str(tmp_path / "block.gds")).top_level()[0]
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{name}: box {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}")
+    assert x1 - x0 <= 78
+
+    # keep the wells clear of the edges and the macro's layers out of the block
+    for polygon in cell.polygons:
+        (a, b), (c, d) = polygon.bounding_box()
+        margin = {(64, 18): 3.2, (64, 20): 0.7}.get((polygon.layer, polygon.datatype), 0)
+        assert min(a - x0, b - y0, x1 - c, y1 - d) >= margin - 1e-6
+        assert (polygon.layer, polygon.datatype) not in ((72, 20), (71, 44))
+
+    # find one pin of each port on metal 2 or 3, touching its side
+    pins = {}
+    for polygon in cell.polygons:
+        layer = PIN_LAYERS.get((polygon.layer, polygon.datatype))
+        if layer is None:
+            continue
+        (a, b), (c, d) = polygon.bounding_box()
+        names = [label.text for label in cell.labels
+                 if (label.layer, label.texttype) == (polygon.layer, polygon.datatype)
+                 and a <= label.origin[0] <= c and b <= label.origin[1] <= d]
+        assert len(names) == 1 and c - a >= 0.5 - 1e-6 and d - b >= 0.5 - 1e-6
+        edges = {"left": abs(a - x0), "right": abs(c - x1), "bottom": abs(b - y0),
+                 "top": abs(d - y1)}
+        pins[names[0]] = [side for side, gap in edges.items() if gap < 1e-6]
+    assert sorted(pins) == sorted(SIDES[name])
+    for port, side in SIDES[name].items():
+        assert side in pins[port], (port, pins[port])

@@ -28,9 +28,10 @@ hysteresis that tracks the threshold.
 
 ## Results
 
-The preamplifier and integrator1 are drawn (`layout/`, pictures in `doc/`), and every channel bench
-simulates their netlists extracted by Magic, with the other five blocks as schematics with estimated
-wire loads. The "Extracted core" column comes from one run of `make check` (`.ci/run` in a fresh
+The preamplifier and both integrators are drawn (`layout/`, pictures in `doc/`), and every channel
+bench simulates their netlists extracted by Magic, with the other four blocks as schematics with
+estimated wire loads. The table below was made before integrator2 was drawn, with the preamplifier
+and integrator1 extracted and integrator1's pins still inside the block. The "Extracted core" column comes from one run of `make check` (`.ci/run` in a fresh
 clone) on commit 274f65f, whose circuits, benches and model are those of this commit. Note that signoff labels these figures "on the schematic", because five blocks
 are still schematics; its notes list which blocks were extracted. The "Schematic" column comes from
 `signoff sim signoff/gerstrip.toml BENCH --schematic` on the same netlists, for the benches that the
@@ -81,7 +82,22 @@ The drawn blocks pass their own configurations (SIGNOFF PASS, zero DRC errors, L
 | Block | Area | Loop margin, extracted, worst corner |
 |---|---|---|
 | `gerstrip_preamp` | 6519 um2 | 101.1 deg (ss_hot), sensor load |
-| `gerstrip_integrator1` | 3962 um2 | 72.6 deg (ss_hot), driven by the preamplifier, loaded by integrator2 |
+| `gerstrip_integrator1` | 3999 um2 | 71.5 deg (ss_hot), driven by the preamplifier, loaded by integrator2 |
+| `gerstrip_integrator2` | 2907 um2 | 62.2 deg (ss_hot), driven by integrator1, loaded by the discriminator |
+
+The integrators' figures come from `signoff run` of their own configurations after integrator2 was
+drawn and integrator1's pins were brought to its edges (before: integrator1 72.6 deg, integrator2
+65.5 deg on its schematic). With both integrators drawn, `signoff sim signoff/gerstrip.toml xtalk
+--corner tt` gives 8.70 % of crosstalk and 23.58 ns of peaking time (23.43 ns before). The other
+rows have not been run again since integrator2 was drawn.
+
+Both integrators keep the pins on their edges for the channel column: the bias inputs, one `vdd`
+and one `vss` pin on the left edge, and `vdd` and `vss` rails that also reach the right edge.
+
+| Block | Box (um) | Bottom edge | Top edge | Right edge |
+|---|---|---|---|---|
+| `gerstrip_integrator1` | -34.7 1.0 42.8 52.6 | `in` (metal 2) | `hold` (metal 3) | `out` (metal 3), `fb` (metal 2) |
+| `gerstrip_integrator2` | -13.54 1.0 42.8 52.6 | none | `out` (metal 3), `fb` (metal 2) | `in` (metal 2) |
 
 The rows and items that are not met or not built are listed with their reasons in
 `signoff/pending`, which `make check` prints at its end. The whole of `.ci/run` took 12 min 45 s on
@@ -104,8 +120,8 @@ The rows and items that are not met or not built are listed with their reasons i
 ```
 make run      # simulate the three-strip channel at tt, print crosstalk, peaking time and pulse counts
 make check    # draw the layouts, install the Python packages in .venv, run the tests, run signoff on every configuration
-make layout   # draw the preamplifier and first integrator into build/gds with gdstk
-make pictures # render both layouts to doc/ with the klayout module
+make layout   # draw the preamplifier and both integrators into build/gds with gdstk
+make pictures # render the layouts to doc/ with the klayout module
 ```
 
 `make tables` regenerates the gm/ID and inverter delay tables in `tables/` with `tools/gmid.py`.
@@ -129,8 +145,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `
 
 `signoff/gerstrip.limits.toml` is a locked copy of the specification's rows and corners and is never
 edited here. `signoff/gerstrip_crossings.toml` holds the project's own rows at two corners that cross
-the passives against the transistors. `signoff/gerstrip_preamp.toml` and
-`signoff/gerstrip_integrator1.toml` sign off the drawn blocks (DRC, LVS, extraction and their loop
+the passives against the transistors. `signoff/gerstrip_preamp.toml`,
+`signoff/gerstrip_integrator1.toml` and `signoff/gerstrip_integrator2.toml` sign off the drawn blocks (DRC, LVS, extraction and their loop
 margin).
 
 ## Layout of the project
