@@ -87,9 +87,21 @@ The drawn blocks pass their own configurations (SIGNOFF PASS, zero DRC errors, L
 
 The integrators' figures come from `signoff run` of their own configurations after integrator2 was
 drawn and integrator1's pins were brought to its edges (before: integrator1 72.6 deg, integrator2
-65.5 deg on its schematic). With both integrators drawn, `signoff sim signoff/gerstrip.toml xtalk
---corner tt` gives 8.70 % of crosstalk and 23.58 ns of peaking time (23.43 ns before). The other
-rows have not been run again since integrator2 was drawn.
+65.5 deg on its schematic). With both integrators drawn, `signoff sim` of the `xtalk` bench gives
+the figures below. The other rows have not been run again since integrator2 was drawn.
+
+| Corner | Crosstalk | Peaking time | Before, integrator2 as a schematic |
+|---|---|---|---|
+| tt | 8.70 % | 23.58 ns | 8.70 %, 23.43 ns |
+| ss_hot | 8.41 % | 28.03 ns | not run |
+| ss_cold | 8.36 % | 26.08 ns | not run |
+| ff_cold | 10.01 % | 20.08 ns | not run |
+| ff, 1.62 V, 105 C, res and cap high (crossed) | 10.03 % | 29.68 ns | 10.03 %, 29.53 ns |
+| ss, 1.98 V, -40 C, res and cap low (crossed) | 8.09 % | 18.33 ns | 7.51 %, 18.23 ns |
+
+The rise at the low crossing comes from drawing integrator2, because integrator1's new routing
+alone leaves 7.51 % and 18.23 ns there. At the crossed corners the `loop` bench gives integrator2
+67.2 and 59.4 deg and integrator1 74.4 and 69.9 deg.
 
 Both integrators keep the pins on their edges for the channel column: the bias inputs, one `vdd`
 and one `vss` pin on the left edge, and `vdd` and `vss` rails that also reach the right edge.
