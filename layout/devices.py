@@ -172,6 +172,21 @@ class Mos:
         self.drain = (self.drain_columns[0], self.drain_columns[-1], self.drain_y)
 
 
+def stack(cell, x, y, kind, w, l, fingers, count):
+    """count rows of one Mos size without buses, stacked as closely as their gate bars allow."""
+    pitch = w + Mos.ENDCAP + 0.21 + Mos.BAR + Mos.BAR_HEIGHT
+    return [Mos(cell, x, y + index * pitch, kind, w, l, fingers, buses=False)
+            for index in range(count)]
+
+
+def tie_row(cell, mos):
+    """Join every column and the gate bar of a dummy row in metal 1."""
+    x0, x1, bar_y = mos.gate
+    rect(cell, "m1", mos.columns[0] - 0.13, mos.y0, mos.columns[-1] + 0.13, mos.y1)
+    rect(cell, "m1", mos.columns[0] - 0.13, bar_y - 0.145, mos.columns[0] + 0.13, mos.y0)
+    rect(cell, "m1", mos.columns[0] - 0.13, bar_y - 0.145, x0, bar_y + 0.145)
+
+
 def tap(cell, kind, x0, y0, x1, y1):
     """Substrate (ptap) or well (ntap) strip with li and metal 1 along it."""
     rect(cell, "tap", x0, y0, x1, y1)
@@ -307,6 +322,20 @@ def isolated_follower(cell, dnw_x0, follower):
     tap_ring(cell, "ptap", ring_x0, 12.03, ring_x1, 19.17)
     tap(cell, "ntap", dnw_x0 + 0.5, 20.0, dnw_x1 - 0.4, 20.34)
     return xmf, dnw_x0, ring_x0
+
+
+def turn(cell):
+    """Turn a finished cell a quarter turn counter-clockwise, lower left corner to the origin."""
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    polygons, labels = list(cell.polygons), list(cell.labels)
+    cell.remove(*polygons, *labels)
+    for polygon in polygons:
+        points = [(snap(y1 - y), snap(x - x0)) for x, y in polygon.points]
+        cell.add(gdstk.Polygon(points, layer=polygon.layer, datatype=polygon.datatype))
+    for text in labels:
+        x, y = text.origin
+        cell.add(gdstk.Label(text.text, (snap(y1 - y), snap(x - x0)), layer=text.layer,
+                             texttype=text.texttype))
 
 
 def write(build, cell_name):
