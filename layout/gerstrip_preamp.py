@@ -5,7 +5,7 @@ import sys
 import gdstk
 
 from devices import (Mim, Mos, Resistors, isolated_follower, join_segments, label, rect,
-                     supply_stubs, tap, tie_dummy, via, wire, write)
+                     supply_stubs, tap, tie_dummy, turn, via, wire, write)
 
 CELL = "gerstrip_preamp"
 
@@ -38,12 +38,23 @@ ROW_P1 = 12.4
 ROW_P2 = 19.8
 RAIL_Y = 1.77
 
+# block edges before the turn: bond end (left), output end (right), bias side (top), rail side
+# The block is drawn with the bond end on the left and turned a quarter turn at the end, so that in
+# lands on the bottom edge, out and fb on the top edge and the bias inputs on the left edge. The
+# bond end keeps 0.5 um clear of the input capacitor's plate, so that only pins and rails reach an
+# edge.
+BOND_X = -8.2
+OUTPUT_X = 93.1
+BIAS_Y = 67.3
+RAIL_EDGE_Y = 1.2
+
 
 def build():
     library = gdstk.Library()
     cell = library.new_cell(CELL)
 
     # place the feedback network beside the input device
+    # RF's two matched segments sit between two grounded dummies of their own length.
     cf = Mim(cell, 2.5, 3.0, FEEDBACK_CAP, FEEDBACK_CAP)
     rf = Resistors(cell, 16.0, 4.8, [FEEDBACK_RES[0]] + FEEDBACK_RES + [FEEDBACK_RES[0]])
 
@@ -65,6 +76,7 @@ def build():
     xmf, dnw_x0, ring_x0 = isolated_follower(cell, well_right + 0.4, FOLLOWER)
 
     # place the bias filter resistors
+    # Every filter segment is one width at one pitch, with a grounded dummy at each end of the row.
     bank = Resistors(cell, 20.0, 29.8, [FILTER_RES_C[0]] + FILTER_RES_I + FILTER_RES_P
                      + FILTER_RES_C + FILTER_RES_N + [FILTER_RES_C[0]])
     vpif_head, vpi_head = join_segments(cell, bank, 1, len(FILTER_RES_I))
@@ -109,7 +121,10 @@ def build():
     via(cell, cf.bottom_x, in_y, "m2", "m3")
     via(cell, in_x, in_y, "m1", "m2")
     via(cell, xm1.gate[0] + 0.3, in_y, "m1", "m2")
-    label(cell, "m2", (in_x + xm1.gate[0]) / 2, in_y, "in", 0.3)
+
+    # extend in to the bond end on Cf's bottom plate metal
+    wire(cell, "m3", [(cf.x0 + 0.3, 3.5), (BOND_X + 0.2, 3.5)])
+    label(cell, "m3", BOND_X + 0.25, 3.5, "in")
 
     # place the input capacitor over the filter capacitors, top plate down to Cf
     # The bottom plate reaches ground through the feedback dummy strap that its extension overlaps.
@@ -124,7 +139,13 @@ def build():
     wire(cell, "m4", [(fb_x, fb_y), (cf.x1 - 1.16, fb_y), (cf.x1 - 1.16, fb_y + 1.5),
                       (cf.x1 - 2.26, fb_y + 1.5)])
     rect(cell, "m1", rf.x[1] - 0.125, rf.top[1][1] - 0.15, rf.x[2] + 0.125, rf.top[1][1] + 0.15)
-    label(cell, "m1", fb_x, 4.1, "fb", 0.2)
+
+    # bring fb to the output end on metal 4, under the node capacitor's plate by 0.6 um
+    wire(cell, "m4", [(fb_x, fb_y), (19.0, fb_y), (19.0, 2.4), (85.0, 2.4), (85.0, 22.5),
+                      (92.6, 22.5)])
+    via(cell, 92.6, 22.5, "m3", "m4")
+    wire(cell, "m3", [(92.6, 22.5), (OUTPUT_X - 0.2, 22.5)])
+    label(cell, "m3", OUTPUT_X - 0.25, 22.5, "fb")
 
     # ground the feedback dummies
     for index in (0, 3):
@@ -142,7 +163,7 @@ def build():
     for tap_y in (39.47, 52.47):
         rect(cell, "m1", 0.25, tap_y - 0.145, 1.8, tap_y + 0.145)
         via(cell, 0.4, tap_y, "m1", "m2")
-    label(cell, "m1", 6.0, RAIL_Y, "vss", 0.2)
+    rect(cell, "m1", 0.25, RAIL_EDGE_Y, 6.0, RAIL_Y)
 
     # ground the bias filter dummies
     for index in (0, len(bank.x) - 1):
@@ -181,7 +202,10 @@ def build():
     wire(cell, "m3", [(riser_out, xms.drain_y), (riser_out, xmf.source_y)])
     wire(cell, "m2", [(ring_x0 + 0.17, xmf.source_y), (xmf.source[0], xmf.source_y)])
     via(cell, ring_x0 + 0.17, xmf.source_y, "m1", "m2")
-    label(cell, "m2", (xms.drain[0] + riser_out) / 2, xms.drain_y, "out", 0.3)
+
+    # bring out to the output end over the follower
+    wire(cell, "m3", [(riser_out, xmf.source_y), (riser_out, 23.5), (OUTPUT_X - 0.2, 23.5)])
+    label(cell, "m3", OUTPUT_X - 0.25, 23.5, "out")
 
     # route vdd: load and injector sources, follower drain, well taps
     supply_stubs(cell, xmi, xmi.source_columns[0::2], 11.07)
@@ -195,7 +219,10 @@ def build():
     for y in (11.07, 18.57, 48.97):
         via(cell, vdd_x, y, "m1", "m3")
     wire(cell, "m3", [(vdd_x, 11.07), (vdd_x, 48.97)])
-    label(cell, "m1", xmi.x0 + 0.8, 11.07, "vdd", 0.2)
+
+    # reach the rail side with vdd beside the follower
+    via(cell, 70.0, 20.17, "m1", "m2")
+    wire(cell, "m2", [(70.0, 20.17), (80.0, 20.17), (80.0, RAIL_EDGE_Y + 0.15)])
 
     # drop the filter outputs to the gates
     x, y = vpif_head
@@ -247,11 +274,20 @@ def build():
                       (2.6, xcfn.gate[2])])
     via(cell, 2.6, xcfn.gate[2], "m1", "m2")
 
-    # label the bias inputs
+    # bring the bias inputs and both supplies to the bias side
     for (x, y), name in ((vpi_head, "vpi"), (vbp_head, "vbp"), (vcas_head, "vcas"),
                          (vbn_head, "vbn")):
-        label(cell, "m1", x, y, name, 0.2)
+        via(cell, x, y, "m1", "m3")
+        wire(cell, "m3", [(x, y), (x, BIAS_Y - 0.2)])
+        label(cell, "m3", x, BIAS_Y - 0.25, name)
+    wire(cell, "m2", [(0.4, top_y), (0.4, BIAS_Y - 0.15)])
+    label(cell, "m2", 0.4, BIAS_Y - 0.25, "vss")
+    rect(cell, "m1", 47.8, 65.97, 48.3, BIAS_Y)
+    via(cell, 48.05, BIAS_Y - 0.3, "m1", "m2")
+    label(cell, "m2", 48.05, BIAS_Y - 0.25, "vdd")
 
+    # turn the drawing so that the bond end is at the bottom and the bias side on the left
+    turn(cell)
     return library
 
 
