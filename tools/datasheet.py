@@ -32,7 +32,8 @@ DEFAULT_TRIM = Path("build/datasheet/trim")
 COMMAND = "make datasheet"
 
 CHANNEL = "gerstrip"
-CONFIGURATIONS = ("gerstrip", "gerstrip_crossings", "gerstrip_preamp", "gerstrip_integrator1")
+CONFIGURATIONS = ("gerstrip", "gerstrip_crossings", "gerstrip_preamp", "gerstrip_integrator1",
+                  "gerstrip_baseline")
 CELLS = ROOT / "cells"
 
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
