@@ -22,8 +22,8 @@ the design. It depends on the preamplifier's input impedance in the signal band.
 therefore carries 825 uA, and most of that current comes from an injector that leaves the cascode
 branch light and fast.
 
-The preamplifier and the first integrator are drawn. The other five blocks (integrator2, the
-baseline holder, the discriminator, the trim DAC and the bias cell) exist as schematics.
+The preamplifier, the first integrator and the baseline holder are drawn. The other four blocks
+(integrator2, the discriminator, the trim DAC and the bias cell) exist as schematics.
 
 Pins
 ----
@@ -109,9 +109,9 @@ Each configuration in ``signoff/`` is signed off by its own run of ``signoff run
 below name the run and its verdict. The column "View" says what was simulated:
 
 extracted core
-   The channel benches simulate the preamplifier and integrator1 from their netlists extracted by
-   Magic, and the other five blocks as schematics with estimated wire loads. Signoff labels these
-   figures "schematic", because five blocks are still schematics.
+   The channel benches simulate the drawn blocks from their netlists extracted by Magic, and the
+   other blocks as schematics with estimated wire loads. Signoff labels these figures "schematic",
+   because some blocks are still schematics.
 
 extracted
    A drawn block's own configuration, the block extracted and the blocks around it as schematics.
@@ -141,11 +141,11 @@ The model's fitted parameters are tabulated below.
 Area
 ----
 
-The areas of the two drawn blocks are their layout areas as signoff measures them. For the five
-blocks that are not drawn, the area is an estimate. The device area of each block is summed from its
+The areas of the drawn blocks are their layout areas as signoff measures them. For the blocks that
+are not drawn, the area is an estimate. The device area of each block is summed from its
 schematic (W times L times fingers and multiplier for transistors, W times L for MIM capacitors, and
 W times L plus both heads for poly resistors), and it is scaled by the ratio of layout area to device
-area of the two drawn blocks taken together, so the estimate assumes that the other blocks pack like
+area of the drawn blocks taken together, so the estimate assumes that the other blocks pack like
 the drawn ones.
 
 .. include:: datasheet/rows.rst
@@ -162,6 +162,12 @@ the drawn ones.
 
    Layout of ``gerstrip_integrator1``, rendered by ``make pictures`` from
    ``layout/gerstrip_integrator1.py``.
+
+.. figure:: gerstrip_baseline.png
+   :width: 480
+
+   Layout of ``gerstrip_baseline``, rendered by ``make pictures`` from
+   ``layout/gerstrip_baseline.py``.
 
 Curves
 ------
@@ -245,5 +251,5 @@ its table above. The open items are these:
   it, which moves the untrimmed threshold against a trim made at 27 C. No row covers it yet.
 - The boost timer of the baseline holder does not discharge on a supply dropout and runs out on a
   supply ramp slower than about 25 us. The ``startup`` bench covers only a 10 us ramp from 0 V.
-- Integrator2, the baseline holder, the discriminator, the trim DAC and the bias cell are not
-  drawn, so their area is an estimate and the channel has not been extracted as a whole.
+- Integrator2, the discriminator, the trim DAC and the bias cell are not drawn, so their area is an
+  estimate and the channel has not been extracted as a whole.

@@ -280,3 +280,135 @@ The tester's trim procedure first scanned codes 0, 8 and 15 like the transistor 
 0 the model's threshold is 0.50 fC, under two noise sigma at tt, and noise alone fired in 30 % of
 the gates without charge, so 928 of 1000 model channels had no usable 50 % point there
 (``make trim-procedure``, model). The tester now scans codes 4, 8 and 15.
+
+Preamplifier wider than the channel pitch
+-----------------------------------------
+
+The preamplifier was drawn 100.1 um wide, with ``in``, ``out`` and ``fb`` along one long edge and
+the bias inputs on metal 1 inside the block. The channel macro stacks its blocks in one 100 um
+column that also carries the rails and the bias and signal channels, so a block may be at most
+78 um wide, with ``in`` at the bond edge, ``out`` and ``fb`` at the opposite edge and the bias inputs
+on the left. The drawing is now turned a quarter turn (66.1 um by 101.3 um), with every device and
+wire of the old drawing in place, so the input device and the feedback network keep their
+arrangement. Short stubs bring the pins to the edges: ``in`` on the metal 3 of Cf's bottom plate,
+the bias inputs on metal 3 from their filter heads, ``out`` on metal 3 over the follower, and ``fb``
+on metal 4 along the rail side, 0.6 um from the node capacitor's plate because of the wide-metal
+spacing (met4.5b). The ``fb`` run adds 7.5 fF to ``vss`` and ``out`` 2.5 fF, and ``fb`` to ``in``
+grows from 12.30 to 12.46 fF (extracted). The planted fault that leaves out the feedback via was
+rewritten against the turned script and is still caught by LVS.
+
+On the extracted preamplifier, with the holder still a schematic (the channel runs leave out the
+holder's layout key):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - Before
+     - After
+   * - ``preamp_phase_margin``, tt, ss_hot, ss_cold, ff_cold
+     - ``signoff run signoff/gerstrip_preamp.toml``
+     - 104.35, 101.08, 110.71, 112.86 deg
+     - 104.24, 100.97, 110.60, 112.81 deg
+   * - ``preamp_open_pm_deg``, tt, ss_hot, ff_cold
+     - ``signoff sim signoff/gerstrip.toml loop``
+     - 56.60, 55.22, 59.64 deg
+     - 56.01, 54.69, 59.00 deg
+   * - ``preamp_kv``, tt, ff_cold
+     - the same
+     - 210.48, 168.43
+     - 210.43, 168.41
+   * - Crosstalk, tt, ff_cold
+     - ``signoff sim signoff/gerstrip.toml xtalk``
+     - 8.700, 9.952 %
+     - 8.715, 9.423 %
+
+At ff_cold the crosstalk bench fell by 0.53 pp although the neighbour's lowest point moved by only
+0.05 mV. Its hit comes at 50 ns, while the neighbours still settle by about 1 mV from the operating
+point, and the bench takes the mean of that window as the baseline, so the figure follows small
+changes of the start. Copies of both runs' decks with the hit moved to 300 ns, hand-run on the
+same netlists, read 9.860 % before and 9.877 % after.
+
+Baseline holder drawn
+---------------------
+
+The holder is drawn without a change to its schematic (77.0 um by 91.8 um). The pair (XMA, XMB) is
+six rows of 2.5 um, dummy, B, A, A, B, dummy, which LVS merges into one device a side, and the
+mirror is a cross-coupled quad of its four 1 by 20 um devices with a dummy row at each end of both
+columns. Every dummy has its gate and both ends on one net, so LVS drops it and the extraction keeps
+its capacitance.
+
+The first mirror was six rows of 0.5 um, each holding one side's two devices in series. In that
+width bin of pfet_01v8 each half conducts 1.80e-10 S at 9 nA against 1.55e-10 S for the 1 um device
+at 18 nA (operating point of the loop bench at tt), so the holder's loop gain at 1 Hz fell from
+11118 to 6248, and the preamplifier's Kv, which the loop bench reads at 10 kHz where the holder's
+loop still has gain, from 211.7 to 205.6 (``signoff sim signoff/gerstrip_baseline.toml loop
+--corner tt``, with and without ``--schematic``). The mirror now keeps the schematic's width, which
+gives 10428 and 207.4 (``signoff run signoff/gerstrip_baseline.toml``, tt). The half-width pair rows
+and the correction sink's two 3 um fingers still give 1.6 % and 2.4 % less transconductance than the
+schematic's devices (operating point at ff_cold), which moves the holder's crossover at tt from 20.2
+to 19.2 kHz. The rest of the change in Kv was not traced further.
+
+The first drawing also failed these checks of ``signoff run signoff/gerstrip_baseline.toml``:
+
+- The implants of the two cascodes and of the n-well row's small pfets left gaps of 0.08 to 0.3 um
+  (nsdm.1, psdm.1), and the n-well row's vertical tap overlapped the tap rail, with contacts 0.1 um
+  apart (licon.2, ct.2). The gaps are filled and the tap starts 0.31 um above the rail.
+- Via pads wider than their wires left notches of 0.04 to 0.05 um in metal 1 and metal 3 at the
+  boost gate diode and the filter capacitor's gate (m1.2, m3.2).
+- The timer capacitor, two 10 um fingers in one row 20 um tall, had diffusion 17.9 um from a tap
+  (LU.2). It is now two single fingers between three tap columns.
+- LVS found the timer source reaching ``vdd`` only through the n-well. A metal 1 strap now joins its
+  tap row to the rail.
+
+With every other block a schematic, ``baseline_phase_margin`` reads 80.10, 81.31, 79.29 and
+79.16 deg on the schematic (``signoff sim signoff/gerstrip_baseline.toml loop --schematic``) and
+79.77, 80.99, 79.05 and 78.89 deg drawn (``signoff run signoff/gerstrip_baseline.toml``), at tt,
+ss_hot, ss_cold and ff_cold.
+
+In the channel, with the preamplifier turned and the holder drawn (``signoff sim
+signoff/gerstrip.toml BENCH``), against the run of commit 274f65f:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Crosstalk, tt, ff_cold
+     - 8.700, 9.952 %
+     - 8.720, 9.945 %
+   * - Peaking time, tt, ff_cold
+     - 23.43, 19.98 ns
+     - 23.43, 19.98 ns
+   * - ``preamp_pm_deg``, tt, ff_cold
+     - 104.36, 112.88 deg
+     - 104.26, 112.82 deg
+   * - ``preamp_open_pm_deg``, tt, ss_hot, ff_cold
+     - 56.60, 55.22, 59.64 deg
+     - 56.01, 54.69, 59.00 deg
+   * - ``preamp_kv``, tt, ff_cold
+     - 210.48, 168.43
+     - 206.23, 166.06
+   * - ``baseline_pm_deg``, tt, ff_cold
+     - 79.87, 78.90 deg
+     - 79.54, 78.62 deg
+   * - ENC, tt, ss_hot
+     - 1686, 1961 e
+     - 1689, 1964 e
+   * - Least headroom, tt
+     - 206.5 mV
+     - 206.5 mV
+   * - Settling after power-up, tt, ss_hot
+     - 40.73, 58.98 us
+     - 42.02, 60.00 us
+   * - ``vbl`` step, tt
+     - 0.101 mV
+     - 0.099 mV
+
+The hand-run copy of the ff_cold crosstalk deck with the hit at 300 ns reads 9.886 %, against
+9.860 % before both changes. With the holder's pair now four devices with their own mismatch, the
+trim bench (30 samples at tt, run while the preamplifier's bond edge was still 0.5 um closer to its
+input capacitor) gives 0.073 fC of spread before trim against 0.080 fC, 0.019 fC after trim against
+0.020 fC, and ideal codes of 5.91 to 10.19 against 5.08 to 10.56.

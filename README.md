@@ -28,11 +28,14 @@ hysteresis that tracks the threshold.
 
 ## Results
 
-The preamplifier and integrator1 are drawn (`layout/`, pictures in `doc/`), and every channel bench
-simulates their netlists extracted by Magic, with the other five blocks as schematics with estimated
-wire loads. The "Extracted core" column comes from one run of `make check` (`.ci/run` in a fresh
-clone) on commit 274f65f, whose circuits, benches and model are those of this commit. Note that signoff labels these figures "on the schematic", because five blocks
-are still schematics; its notes list which blocks were extracted. The "Schematic" column comes from
+The preamplifier, integrator1 and the baseline holder are drawn (`layout/`, pictures in `doc/`), and
+every channel bench simulates their netlists extracted by Magic, with the other four blocks as
+schematics with estimated wire loads. The "Extracted core" column comes from one run of `make check`
+(`.ci/run` in a fresh clone) on commit 274f65f, whose circuits, benches and model are those of this
+commit, but which had only the preamplifier and integrator1 drawn and the preamplifier not yet turned
+to fit the channel pitch. The runs of the present layouts are given below the block table. Note that
+signoff labels these figures "on the schematic", because blocks are still schematics; its notes list
+which blocks were extracted. The "Schematic" column comes from
 `signoff sim signoff/gerstrip.toml BENCH --schematic` on the same netlists, for the benches that the
 drawn blocks touch most. The "Model" figures come from the Python model (`gerstrip/model.py`), fitted
 at each corner by the `model` bench to an AC run of the extracted preamplifier and integrators.
@@ -76,12 +79,35 @@ margin 54.6 deg (open input), the holder's margin at least 79.5 deg, and the lea
 Every crossed row is met, but the low crossing keeps only 0.2 ns of peaking margin, so the
 peaking-time select is still listed.
 
-The drawn blocks pass their own configurations (SIGNOFF PASS, zero DRC errors, LVS match):
+The drawn blocks pass their own configurations (SIGNOFF PASS, zero DRC errors, LVS match). The
+preamplifier and the holder keep to the channel macro's rules for a block: at most 78 um wide, so
+that the 100 um column keeps room for rails and channels, with every pin at the edge that faces its
+wiring. Integrator1 is 77.6 um wide, but its pins are still inside the block.
 
-| Block | Area | Loop margin, extracted, worst corner |
-|---|---|---|
-| `gerstrip_preamp` | 6519 um2 | 101.1 deg (ss_hot), sensor load |
-| `gerstrip_integrator1` | 3962 um2 | 72.6 deg (ss_hot), driven by the preamplifier, loaded by integrator2 |
+| Block | Size | Area | Loop margin, extracted, worst corner |
+|---|---|---|---|
+| `gerstrip_preamp` | 66.1 x 101.3 um | 6696 um2 | 101.0 deg (ss_hot), sensor load |
+| `gerstrip_integrator1` | 77.6 x 51.1 um | 3962 um2 | 72.6 deg (ss_hot), driven by the preamplifier, loaded by integrator2 |
+| `gerstrip_baseline` | 77.0 x 91.8 um | 7066 um2 | 78.9 deg (ff_cold), the loop closed around both integrators |
+
+The preamplifier and holder figures come from `signoff run signoff/gerstrip_preamp.toml` and
+`signoff run signoff/gerstrip_baseline.toml` on this commit, integrator1's from the run of 274f65f.
+With all three blocks as drawn now, `signoff sim signoff/gerstrip.toml BENCH --corner CORNER` gives:
+
+| Figure | tt | ff_cold | ss_hot |
+|---|---|---|---|
+| Crosstalk (`xtalk`) | 8.72 % | 9.95 % | 8.41 % |
+| Peaking time (`xtalk`) | 23.43 ns | 19.98 ns | 27.88 ns |
+| Preamplifier margin, sensor load (`loop`) | 104.3 deg | 112.8 deg | 101.0 deg |
+| Preamplifier margin, input open (`loop`) | 56.0 deg | 59.0 deg | 54.7 deg |
+| Preamplifier Kv (`loop`) | 206.2 | 166.1 | 217.6 |
+| Holder margin (`loop`) | 79.5 deg | 78.6 deg | 80.8 deg |
+| ENC (`noise`) | 1689 e | not run | 1964 e |
+
+At ff_cold the crosstalk bench's figure moves by about 0.5 pp with small layout changes, because its
+hit at 50 ns falls while the neighbours still settle by about 1 mV from the operating point, and the
+baseline is the mean of that window (see `doc/failures.rst`, "Preamplifier wider than the channel
+pitch").
 
 The rows and items that are not met or not built are listed with their reasons in
 `signoff/pending`, which `make check` prints at its end. The whole of `.ci/run` took 12 min 45 s on
@@ -104,8 +130,8 @@ The rows and items that are not met or not built are listed with their reasons i
 ```
 make run      # simulate the three-strip channel at tt, print crosstalk, peaking time and pulse counts
 make check    # draw the layouts, install the Python packages in .venv, run the tests, run signoff on every configuration
-make layout   # draw the preamplifier and first integrator into build/gds with gdstk
-make pictures # render both layouts to doc/ with the klayout module
+make layout   # draw the preamplifier, first integrator and baseline holder into build/gds with gdstk
+make pictures # render the layouts to doc/ with the klayout module
 ```
 
 `make tables` regenerates the gm/ID and inverter delay tables in `tables/` with `tools/gmid.py`.
@@ -129,9 +155,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `
 
 `signoff/gerstrip.limits.toml` is a locked copy of the specification's rows and corners and is never
 edited here. `signoff/gerstrip_crossings.toml` holds the project's own rows at two corners that cross
-the passives against the transistors. `signoff/gerstrip_preamp.toml` and
-`signoff/gerstrip_integrator1.toml` sign off the drawn blocks (DRC, LVS, extraction and their loop
-margin).
+the passives against the transistors. `signoff/gerstrip_preamp.toml`,
+`signoff/gerstrip_integrator1.toml` and `signoff/gerstrip_baseline.toml` sign off the drawn blocks
+(DRC, LVS, extraction and their loop margin).
 
 ## Layout of the project
 
