@@ -77,7 +77,10 @@ margin 54.6 deg (open input), the holder's margin at least 79.5 deg, and the lea
 Every crossed row is met, but the low crossing keeps only 0.2 ns of peaking margin, so the
 peaking-time select is still listed.
 
-The drawn blocks pass their own configurations (SIGNOFF PASS, zero DRC errors, LVS match):
+The drawn blocks pass their own configurations (SIGNOFF PASS, zero DRC errors, LVS match). The
+preamplifier and the holder keep to the channel macro's rules for a block: at most 78 um wide, so
+that the 100 um column keeps room for rails and channels, with every pin at the edge that faces its
+wiring. Integrator1 is 77.6 um wide, but its pins are still inside the block.
 
 | Block | Area | Loop margin, extracted, worst corner |
 |---|---|---|
