@@ -82,6 +82,62 @@ def mos_instances(lines):
     return found
 
 
+def subcircuit_ports(text):
+    """Port names of every subcircuit, by subcircuit name."""
+    return {words[1]: words[2:] for words in map(str.split, text.splitlines())
+            if len(words) > 1 and words[0].lower() == ".subckt"}
+
+
+def bind(devices, known, candidates, used=()):
+    """Simulated devices for each (name, nets) in devices, with one simulated net for each of its nets.
+
+    Nets not in known are the unit's inner nets, and each takes a net of its own.
+    """
+    if not devices:
+        return {}
+    (name, (drain, gate, source, model)), rest = devices[0], devices[1:]
+    for instance, (d, g, s, m) in sorted(candidates.items()):
+        if m != model or instance in used:
+            continue
+        for simulated_drain, simulated_source in ((d, s), (s, d)):
+            trial = dict(known)
+            pairs = ((drain, simulated_drain), (gate, g), (source, simulated_source))
+            fresh = {local for local, _ in pairs if local not in trial}
+            if not all(trial.setdefault(local, net) == net for local, net in pairs):
+                continue
+            taken = [net for local, net in trial.items() if local not in fresh]
+            if any(trial[local] in taken for local in fresh) or len({trial[local] for local in fresh}) < len(fresh):
+                continue
+            found = bind(rest, trial, candidates, used + (instance,))
+            if found is not None:
+                return {name: instance, **found}
+    return None
+
+
+def flattened(path, cell, schematic_text, simulated):
+    """Devices of a unit instance that a drawn parent's extraction flattened, by unit device name.
+
+    The unit's ports take the parent's nets from the instance line, and its inner nets whatever
+    nets of the flat netlist make every one of its devices fit.
+    """
+    parent_path, instance = path.rsplit(".", 1)
+    blocks, ports = subcircuits(schematic_text), subcircuit_ports(schematic_text)
+    for parent, lines in blocks.items():
+        line = next((words for words in lines if words[0].lower() == instance and words[-1] == cell), None)
+        if line is None:
+            continue
+        if parent not in simulated:
+            raise HeadroomError(f"{parent} is not in the simulated netlist")
+        known = dict(zip(ports[cell], line[1:-1]))
+        devices = sorted(mos_instances(blocks[cell]).items())
+        found = bind(devices, known, mos_instances(simulated[parent]))
+        if found is None:
+            raise HeadroomError(f"no devices of the flat {parent} fit {instance} of {cell}")
+        models = {name: nets[3] for name, nets in devices}
+        return parent_path, {name: (found[name], models[name]) for name in found}
+    raise HeadroomError(f"no instance {instance} of {cell} in the schematic")
+
+
 def locate(name, schematic, simulated):
     """Instance of the simulated block that stands for the schematic device."""
     key = name.lower()
@@ -101,8 +157,19 @@ def probes(netlist_text, cells_dir):
     simulated = subcircuits(netlist_text)
     names = []
     for path, cell, devices in DEVICES:
-        schematic_path = cells_dir / f"{cell.removesuffix('_unit')}.spice"
-        schematic = mos_instances(subcircuits(schematic_path.read_text()).get(cell, []))
+        schematic_text = (cells_dir / f"{cell.removesuffix('_unit')}.spice").read_text()
+        schematic = mos_instances(subcircuits(schematic_text).get(cell, []))
+
+        # Find a unit of a drawn parent in the parent's flat extraction
+        if cell not in simulated and "." in path:
+            parent_path, found = flattened(path, cell, schematic_text, simulated)
+            for device in devices:
+                if device.lower() not in found:
+                    raise HeadroomError(f"{device} is not a MOS of {cell}")
+                instance, model = found[device.lower()]
+                names.append((f"{path}.{device.lower()}", f"m.x1.{parent_path}.{instance}.m{model}"))
+            continue
+
         if cell not in simulated:
             raise HeadroomError(f"{cell} is not in the simulated netlist")
         block = mos_instances(simulated[cell])

@@ -187,6 +187,154 @@ def tie_row(cell, mos):
     rect(cell, "m1", mos.columns[0] - 0.13, bar_y - 0.145, x0, bar_y + 0.145)
 
 
+class Fingers:
+    """Row of vertical gate fingers over one diffusion, left edge at x, bottom at y.
+
+    owners names the device of each finger from the left, None for a dummy. The fingers of
+    devices in top join in a poly bar above the diffusion, the others in one below, and each
+    dummy gets a contacted poly head of its own below. A bar named in open is contacted over
+    its end fingers only, so that column strips can pass over it. Columns alternate between
+    the fingers as in Mos and carry metal 1 strips; the caller straps them to its buses.
+    """
+
+    END = 0.29
+    GAP = 0.29
+    BAR = 0.35
+    BAR_HEIGHT = 0.33
+    ENDCAP = 0.13
+
+    def __init__(self, cell, x, y, kind, w, l, owners, top=(), open=()):
+        self.owners = list(owners)
+        pitch = l + self.GAP
+        self.gates = [x + self.END + index * pitch for index in range(len(owners))]
+        self.columns = ([x + self.END / 2]
+                        + [gate + l + self.GAP / 2 for gate in self.gates[:-1]]
+                        + [self.gates[-1] + l + self.END / 2])
+        self.x0, self.x1 = x, self.gates[-1] + l + self.END
+        self.y0, self.y1 = y, y + w
+
+        # draw diffusion and implants
+        rect(cell, "diff", self.x0, self.y0, self.x1, self.y1)
+        implant = "psdm" if kind.startswith("pfet") else "nsdm"
+        rect(cell, implant, self.x0 - 0.125, self.y0 - 0.125, self.x1 + 0.125, self.y1 + 0.125)
+        if kind.endswith("lvt"):
+            rect(cell, "lvtn", self.x0 - 0.18, self.y0 - 0.18, self.x1 + 0.18, self.y1 + 0.18)
+
+        # draw the fingers down or up to their bars
+        low = (self.y0 - self.BAR - self.BAR_HEIGHT, self.y0 - self.BAR)
+        high = (self.y1 + self.BAR, self.y1 + self.BAR + self.BAR_HEIGHT)
+        self.bars, self.heads = {}, []
+        for gate, owner in zip(self.gates, owners):
+            if owner is None:
+                rect(cell, "poly", gate, low[0], gate + l, self.y1 + self.ENDCAP)
+                self.heads.append(self._contact(cell, gate, gate + l, low))
+            elif owner in top:
+                rect(cell, "poly", gate, self.y0 - self.ENDCAP, gate + l, high[1])
+            else:
+                rect(cell, "poly", gate, low[0], gate + l, self.y1 + self.ENDCAP)
+        for side, span, chosen in (("bottom", low, lambda owner: owner is not None and owner not in top),
+                                   ("top", high, lambda owner: owner in top)):
+            mine = [gate for gate, owner in zip(self.gates, owners) if chosen(owner)]
+            if mine:
+                rect(cell, "poly", mine[0], span[0], mine[-1] + l, span[1])
+                if side in open:
+                    self.bars[side] = [self._contact(cell, gate, gate + l, span) for gate in (mine[0], mine[-1])]
+                else:
+                    self.bars[side] = self._contact(cell, mine[0], mine[-1] + l, span)
+            # one npc strip along each level, so that heads and bars close together never leave a gap
+            if mine or (side == "bottom" and self.heads):
+                rect(cell, "npc", self.x0, span[0] - 0.02, self.x1, span[1] + 0.02)
+
+        # contact the columns
+        for column in self.columns:
+            cut_column(cell, "licon", column, self.y0, self.y1, 0.17, 0.17, 0.06)
+            rect(cell, "li", column - 0.085, self.y0 - 0.03, column + 0.085, self.y1 + 0.03)
+            cut_column(cell, "mcon", column, self.y0, self.y1, 0.17, 0.19, 0.06)
+            rect(cell, "m1", column - 0.13, self.y0, column + 0.13, self.y1)
+
+    def _contact(self, cell, x0, x1, span):
+        """Contacts along a poly bar or head up to a metal 1 strip; returns (x0, x1, y)."""
+        y = (span[0] + span[1]) / 2
+        if x1 - x0 < 0.33:
+            x0, x1 = (x0 + x1) / 2 - 0.165, (x0 + x1) / 2 + 0.165
+            rect(cell, "poly", x0, span[0], x1, span[1])
+        cut_row(cell, "licon", x0, x1, y, 0.17, 0.17, 0.08)
+        rect(cell, "li", x0, y - 0.085, x1, y + 0.085)
+        cut_row(cell, "mcon", x0, x1, y, 0.17, 0.19, 0.06)
+        rect(cell, "m1", x0, y - 0.145, x1, y + 0.145)
+        return x0, x1, y
+
+    def columns_of(self, owner):
+        """Columns beside each finger of a device."""
+        found = set()
+        for index, name in enumerate(self.owners):
+            if name == owner:
+                found.update((index, index + 1))
+        return sorted(found)
+
+
+class Column:
+    """Vertical diffusion strip centred on x from y upward, crossed by horizontal gates.
+
+    devices gives each device's width and length from the bottom. Contact rows sit at both
+    ends and in the gaps listed in contacted (gap 1 lies above the first gate); other gaps
+    are bare. The caller draws the gate poly over gates and reaches each contact row's metal 1
+    pad at contacts.
+    """
+
+    END = 0.29
+    GAP = 0.4
+    # In a bare gap the wider device keeps this much of its width beyond its gate
+    OVERHANG = 0.26
+
+    def __init__(self, cell, kind, x, y, devices, contacted=()):
+        self.x, self.gates, self.contacts = x, [], []
+        halves = [w / 2 for w, _ in devices]
+        self.y0 = y
+        rect(cell, "diff", x - halves[0], y, x + halves[0], y + self.END)
+        self._contact(cell, x, y + self.END / 2, devices[0][0])
+        cursor = y + self.END
+        for index, (w, l) in enumerate(devices):
+            rect(cell, "diff", x - w / 2, cursor, x + w / 2, cursor + l)
+            self.gates.append((cursor, cursor + l))
+            cursor += l
+            if index + 1 == len(devices):
+                break
+            gap = 2 * self.END if index + 1 in contacted else self.GAP
+            upper = devices[index + 1][0] / 2
+            step = gap / 2
+            if index + 1 not in contacted:
+                step = self.OVERHANG if halves[index] >= upper else gap - self.OVERHANG
+            rect(cell, "diff", x - halves[index], cursor, x + halves[index], cursor + step)
+            rect(cell, "diff", x - upper, cursor + step, x + upper, cursor + gap)
+            if index + 1 in contacted:
+                self._contact(cell, x, cursor + gap / 2, min(w, 2 * upper))
+            cursor += gap
+        rect(cell, "diff", x - halves[-1], cursor, x + halves[-1], cursor + self.END)
+        self._contact(cell, x, cursor + self.END / 2, devices[-1][0])
+        self.y1 = cursor + self.END
+        self.x0, self.x1 = x - max(halves), x + max(halves)
+
+        # implants around the strip
+        implant = "psdm" if kind.startswith("pfet") else "nsdm"
+        rect(cell, implant, self.x0 - 0.125, self.y0 - 0.125, self.x1 + 0.125, self.y1 + 0.125)
+        if kind.endswith("lvt"):
+            rect(cell, "lvtn", self.x0 - 0.18, self.y0 - 0.18, self.x1 + 0.18, self.y1 + 0.18)
+
+    def _contact(self, cell, x, y, w):
+        """Contact row across the strip, with li and a metal 1 pad."""
+        cuts = spread(x - w / 2, x + w / 2, 0.17, 0.17, 0.06)
+        for cut in cuts:
+            box(cell, "licon", cut, y, 0.17, 0.17)
+        rect(cell, "li", cuts[0] - 0.085, y - 0.165, cuts[-1] + 0.085, y + 0.165)
+        mcons = spread(cuts[0] - 0.085, cuts[-1] + 0.085, 0.17, 0.19, 0)
+        for cut in mcons:
+            box(cell, "mcon", cut, y, 0.17, 0.17)
+        half = max(0.145, (mcons[-1] - mcons[0]) / 2 + 0.115)
+        rect(cell, "m1", x - half, y - 0.145, x + half, y + 0.145)
+        self.contacts.append((x, y))
+
+
 def tap(cell, kind, x0, y0, x1, y1):
     """Substrate (ptap) or well (ntap) strip with li and metal 1 along it."""
     rect(cell, "tap", x0, y0, x1, y1)
@@ -220,7 +368,7 @@ def tap_ring(cell, kind, x0, y0, x1, y1, width=0.34):
 
 
 class Resistors:
-    """Row of straight res_high_po segments of width 0.35, left body edge at x, bodies from y.
+    """Row of straight res_high_po segments of width w (0.35 or 0.69), left body edge at x, bodies from y.
 
     lengths gives each segment's body length. Heads sit below and above the body, each with
     its slotted contact, li and a metal 1 pad.
@@ -230,11 +378,15 @@ class Resistors:
     PITCH = 0.83
     HEAD = 2.08
 
-    def __init__(self, cell, x, y, lengths):
-        self.x = [x + self.W / 2 + index * self.PITCH for index in range(len(lengths))]
+    def __init__(self, cell, x, y, lengths, w=W):
+        self.w = w
+        pitch = self.PITCH + w - self.W
+        self.x = [x + w / 2 + index * pitch for index in range(len(lengths))]
         self.bottom, self.top = [], []
-        half = self.W / 2
+        half = w / 2
         top = y + max(lengths)
+        # the wide head takes two mcon columns, as the kit's 0.69 um device does
+        mcons = [0.0] if w < 0.5 else [-0.18, 0.18]
         for xc, length in zip(self.x, lengths):
             y1 = y + length
             rect(cell, "polyres", xc - half, y, xc + half, y1)
@@ -243,13 +395,14 @@ class Resistors:
             rect(cell, "licon", xc - 0.095, y1, xc + 0.095, y1 + 2.0)
             rect(cell, "li", xc - half, y - self.HEAD, xc + half, y + 0.08)
             rect(cell, "li", xc - half, y1 - 0.08, xc + half, y1 + self.HEAD)
-            cut_column(cell, "mcon", xc, y - self.HEAD + 0.095, y - 0.015, 0.17, 0.19, 0)
-            cut_column(cell, "mcon", xc, y1 + 0.015, y1 + self.HEAD - 0.095, 0.17, 0.19, 0)
-            rect(cell, "m1", xc - 0.125, y - self.HEAD + 0.03, xc + 0.125, y + 0.055)
-            rect(cell, "m1", xc - 0.125, y1 - 0.055, xc + 0.125, y1 + self.HEAD - 0.03)
+            for offset in mcons:
+                cut_column(cell, "mcon", xc + offset, y - self.HEAD + 0.095, y - 0.015, 0.17, 0.19, 0)
+                cut_column(cell, "mcon", xc + offset, y1 + 0.015, y1 + self.HEAD - 0.095, 0.17, 0.19, 0)
+            rect(cell, "m1", xc - half + 0.05, y - self.HEAD + 0.03, xc + half - 0.05, y + 0.055)
+            rect(cell, "m1", xc - half + 0.05, y1 - 0.055, xc + half - 0.05, y1 + self.HEAD - 0.03)
             self.bottom.append((xc, y - self.HEAD / 2))
             self.top.append((xc, y1 + self.HEAD / 2))
-            rect(cell, "npc", xc - 0.27, y - self.HEAD - 0.095, xc + 0.27, y1 + self.HEAD + 0.095)
+            rect(cell, "npc", xc - half - 0.095, y - self.HEAD - 0.095, xc + half + 0.095, y1 + self.HEAD + 0.095)
         x0, x1 = self.x[0] - half, self.x[-1] + half
         rect(cell, "psdm", x0 - 0.11, y - self.HEAD - 0.11, x1 + 0.11, top + self.HEAD + 0.11)
         rect(cell, "rpm", x0 - 0.46, y - self.HEAD - 0.2, x1 + 0.46, top + self.HEAD + 0.2)

@@ -2,7 +2,8 @@
 
 import pytest
 
-from gerstrip.headroom import CASES, HeadroomError, control, locate, mos_instances, parse_margins, subcircuits
+from gerstrip.headroom import (CASES, HeadroomError, control, flattened, locate, mos_instances, parse_margins,
+                               subcircuits)
 
 SCHEMATIC = """* block
 .subckt block in out vdd vss
@@ -77,3 +78,38 @@ def test_both_threshold_cases_are_run_and_read():
     with pytest.raises(HeadroomError, match="at ithr_4fc"):
         parse_margins(log.replace("margin ithr_4fc xpre.xml", "margin ithr_1fc xpre.xml"), NAMES)
 
+
+UNITS = """* units
+.subckt unit out enable bias vss
+XMsink low bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
+XMswitch out enable low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+.ends unit
+.subckt bank a b on bias vss
+Xone a on bias vss unit
+Xtwo b vss bias vss unit
+.ends bank
+"""
+
+FLAT = """* bank, extracted flat
+.subckt bank a b on bias vss
+X0 net_7 bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4
+X1 b vss net_7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+X2 vss bias net_3 vss sky130_fd_pr__nfet_01v8 w=1 l=4
+X3 net_3 on a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+.ends bank
+"""
+
+
+def test_units_of_a_flat_parent_are_found_through_their_inner_nets():
+    # X0 is the first sink but belongs to the second unit, whose switch goes to b
+    path, found = flattened("xbank.xone", "unit", UNITS, subcircuits(FLAT))
+    assert path == "xbank"
+    assert found == {"xmsink": ("x2", "sky130_fd_pr__nfet_01v8"), "xmswitch": ("x3", "sky130_fd_pr__nfet_01v8")}
+    assert flattened("xbank.xtwo", "unit", UNITS, subcircuits(FLAT))[1]["xmsink"][0] == "x0"
+
+
+def test_a_unit_that_does_not_fit_the_flat_parent_fails():
+    with pytest.raises(HeadroomError, match="no devices"):
+        flattened("xbank.xone", "unit", UNITS, subcircuits(FLAT.replace("net_3 on a", "net_3 on b")))
+    with pytest.raises(HeadroomError, match="no instance"):
+        flattened("xbank.xthree", "unit", UNITS, subcircuits(FLAT))
