@@ -7,7 +7,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-BLOCKS := gerstrip_preamp gerstrip_integrator1 gerstrip_baseline gerstrip_integrator2
+BLOCKS := gerstrip_preamp gerstrip_integrator1 gerstrip_baseline gerstrip_integrator2 \
+	gerstrip_bias
 GDS := $(BLOCKS:%=build/gds/%.gds)
 PICTURES := $(BLOCKS:%=doc/%.png)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

@@ -229,9 +229,12 @@ row.
        uncaught in the same way once integrator2 was drawn (1.448 mA with and without it,
        ``supply`` at tt).
      - a fault that proves nothing
-     - The circuit fault is now a slip in the bias cell's ``vbl`` mirror, which stays a schematic
-       (1.615 mA with it, ``supply`` at tt). It must move again when the bias cell is drawn.
-     - faults check of ``signoff/gerstrip.toml`` (row ``supply_current``)
+     - The bias cell's two circuit faults are now made in its schematic and its layout script
+       alike, so its extracted netlist carries them: XPV's length typed 0.15 for 1 um (1.83 mA,
+       ``supply`` at tt), because the first slip, 800 for 80 um, is too wide to draw, and XP2's
+       width typed 15.4 for 1.54 um (2.23 GHz, ``model`` at tt).
+     - faults check of ``signoff/gerstrip.toml`` (rows ``supply_current`` and
+       ``preamp_band_gbw``) and of ``signoff/gerstrip_bias.toml`` (row ``supply_current``)
    * - M1
      - A kit device with ``m=`` takes one mismatch draw for all its fingers, so the 32-finger input
        device spreads like one 0.75 um2 finger.

@@ -97,6 +97,21 @@ def label(cell, layer, x, y, text, size=0.5):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=text_layer, texttype=text_type))
 
 
+PIN_SIZE = 0.5
+
+
+def edge_pin(cell, layer, name, side, edge, along):
+    """Pin of PIN_SIZE square on layer with one side on the block edge."""
+    half = PIN_SIZE / 2
+    if side in ("left", "right"):
+        x, y = edge + (half if side == "left" else -half), along
+    else:
+        x, y = along, edge + (half if side == "bottom" else -half)
+    box(cell, layer, x, y, PIN_SIZE, PIN_SIZE)
+    label(cell, layer, x, y, name, PIN_SIZE)
+    return x, y
+
+
 class Mos:
     """Multi-finger MOS in a row of vertical fingers, left diffusion edge at x, bottom at y.
 
@@ -187,6 +202,113 @@ def tie_row(cell, mos):
     rect(cell, "m1", mos.columns[0] - 0.13, bar_y - 0.145, x0, bar_y + 0.145)
 
 
+class MosRow:
+    """Fingers of one gate in a row, with a net named for each source and drain column.
+
+    columns lists the nets from the left, and None breaks the diffusion there, so devices that
+    share only their gate can be interleaved. Each net gets a metal 2 bus at its row of rows (by
+    default from 0.45 above the diffusion's bottom, 0.7 apart, in the order the nets appear),
+    with a via on each of its columns, unless its row is None. The columns of nets in diodes also drop onto the gate
+    strip in metal 1. lengths, one per finger, may shorten fingers inside their slots of length
+    l, so the columns stay where they are.
+    """
+
+    def __init__(self, cell, x, y, kind, w, l, columns, rows=None, diodes=(), lengths=None,
+                 gap=1.0):
+        self.kind, self.w, self.l = kind, w, l
+        self.y0, self.y1 = y, y + w
+
+        # lay out the islands: a column, then a finger slot and a column for each next net
+        islands, island = [], []
+        self.columns, slots = [], []
+        position = x
+        for net in columns + [None]:
+            if net is None:
+                islands.append((island[0][1] - Mos.END / 2, island[-1][1] + Mos.END / 2))
+                position = islands[-1][1] + gap
+                island = []
+                continue
+            if island:
+                slots.append(position)
+                position += l + Mos.GAP
+                column_x = slots[-1] + l + Mos.GAP / 2
+            else:
+                column_x = position + Mos.END / 2
+                position += Mos.END
+            island.append((net, column_x))
+            self.columns.append((net, column_x))
+        self.x0, self.x1 = islands[0][0], islands[-1][1]
+        lengths = lengths or [l] * len(slots)
+        self.gates = [(slot + (l - length) / 2, slot + (l + length) / 2)
+                      for slot, length in zip(slots, lengths)]
+
+        # draw each island's diffusion and implants
+        implant = "psdm" if kind.startswith("pfet") else "nsdm"
+        for x0, x1 in islands:
+            rect(cell, "diff", x0, self.y0, x1, self.y1)
+            rect(cell, implant, x0 - 0.125, self.y0 - 0.125, x1 + 0.125, self.y1 + 0.125)
+            if kind.endswith("lvt"):
+                rect(cell, "lvtn", x0 - 0.18, self.y0 - 0.18, x1 + 0.18, self.y1 + 0.18)
+        self.islands = islands
+
+        # draw the gate fingers and their bar
+        bar_top = self.y0 - Mos.BAR
+        bar_bottom = bar_top - Mos.BAR_HEIGHT
+        for gate_x0, gate_x1 in self.gates:
+            rect(cell, "poly", gate_x0, bar_bottom, gate_x1, self.y1 + Mos.ENDCAP)
+        gate_x0, gate_x1 = self.gates[0][0], self.gates[-1][1]
+        if gate_x1 - gate_x0 < 0.33:
+            gate_x0, gate_x1 = (gate_x0 + gate_x1) / 2 - 0.165, (gate_x0 + gate_x1) / 2 + 0.165
+        rect(cell, "poly", gate_x0, bar_bottom, gate_x1, bar_top)
+        bar_y = (bar_top + bar_bottom) / 2
+        cut_row(cell, "licon", gate_x0, gate_x1, bar_y, 0.17, 0.17, 0.08)
+        rect(cell, "npc", gate_x0 - 0.1, bar_bottom - 0.02, gate_x1 + 0.1, bar_top + 0.02)
+        rect(cell, "li", gate_x0, bar_y - 0.085, gate_x1, bar_y + 0.085)
+        cut_row(cell, "mcon", gate_x0, gate_x1, bar_y, 0.17, 0.19, 0.06)
+        strip_x0, strip_x1 = gate_x0, gate_x1
+        for net, column_x in self.columns:
+            if net in diodes:
+                strip_x0, strip_x1 = min(strip_x0, column_x - 0.13), max(strip_x1, column_x + 0.13)
+        rect(cell, "m1", strip_x0, bar_y - 0.145, strip_x1, bar_y + 0.145)
+        self.gate = (gate_x0, gate_x1, bar_y)
+
+        # assign the bus rows
+        nets = []
+        for net, _ in self.columns:
+            if net not in nets:
+                nets.append(net)
+        self.rows = dict(rows or {})
+        for net in nets:
+            if net not in self.rows:
+                self.rows[net] = self.y0 + 0.45 + 0.7 * nets.index(net)
+        top = max([self.y1] + [row + 0.16 for row in self.rows.values() if row is not None])
+
+        # contact the columns and join each net on its bus
+        self.at = {}
+        for net, column_x in self.columns:
+            self.at.setdefault(net, []).append(column_x)
+            cut_column(cell, "licon", column_x, self.y0, self.y1, 0.17, 0.17, 0.06)
+            rect(cell, "li", column_x - 0.085, self.y0 - 0.03, column_x + 0.085, self.y1 + 0.03)
+            cut_column(cell, "mcon", column_x, self.y0, self.y1, 0.17, 0.19, 0.06)
+            if net in diodes:
+                rect(cell, "m1", column_x - 0.13, bar_y, column_x + 0.13, self.y1)
+            row = self.rows[net]
+            if row is None:
+                rect(cell, "m1", column_x - 0.13, self.y0, column_x + 0.13, self.y1)
+                continue
+            rect(cell, "m1", column_x - 0.13, self.y0, column_x + 0.13, max(self.y1, row + 0.16))
+            box(cell, "via1", column_x, row, 0.15, 0.15)
+        self.bus = {}
+        for net in nets:
+            row = self.rows[net]
+            if row is None:
+                continue
+            xs = self.at[net]
+            rect(cell, "m2", xs[0] - 0.16, row - 0.25, xs[-1] + 0.16, row + 0.25)
+            self.bus[net] = (xs[0], xs[-1], row)
+        self.top = top
+
+
 def tap(cell, kind, x0, y0, x1, y1):
     """Substrate (ptap) or well (ntap) strip with li and metal 1 along it."""
     rect(cell, "tap", x0, y0, x1, y1)
@@ -217,6 +339,41 @@ def tap_ring(cell, kind, x0, y0, x1, y1, width=0.34):
     for x in (x0 + width / 2, x1 - width / 2):
         rect(cell, "li", x - 0.085, y0 + 0.1, x + 0.085, y1 - 0.1)
         rect(cell, "m1", x - 0.145, y0 + 0.1, x + 0.145, y1 - 0.1)
+
+
+class IsolatedWells:
+    """Deep n-well at (x, y) holding one isolated p-well for each p-tap ring width.
+
+    The n-well rings the deep n-well, 0.4 outside and 1.03 inside its edge, and a stripe of it
+    separates the p-wells. Each p-well is ringed by a p-tap 0.4 inside its n-well, with room for
+    a device placed at (ring x0 + 0.94, ring y0 + 1.27) whose top stays 0.87 under the ring's.
+    """
+
+    MARGIN = 1.43
+
+    def __init__(self, cell, x, y, widths, height, stripe=1.27):
+        self.rings = []
+        ring_x = x + self.MARGIN
+        ring_y0, ring_y1 = y + self.MARGIN, y + self.MARGIN + height
+        for width in widths:
+            self.rings.append((ring_x, ring_y0, ring_x + width, ring_y1))
+            ring_x += width + 0.8 + stripe
+        self.x0, self.y0 = x, y
+        self.x1, self.y1 = self.rings[-1][2] + self.MARGIN, ring_y1 + self.MARGIN
+        rect(cell, "dnwell", self.x0, self.y0, self.x1, self.y1)
+        rect(cell, "nwell", self.x0 - 0.4, self.y0 - 0.4, self.x1 + 0.4, self.y0 + 1.03)
+        rect(cell, "nwell", self.x0 - 0.4, self.y1 - 1.03, self.x1 + 0.4, self.y1 + 0.4)
+        rect(cell, "nwell", self.x0 - 0.4, self.y0 - 0.4, self.x0 + 1.03, self.y1 + 0.4)
+        rect(cell, "nwell", self.x1 - 1.03, self.y0 - 0.4, self.x1 + 0.4, self.y1 + 0.4)
+        for left, right in zip(self.rings, self.rings[1:]):
+            rect(cell, "nwell", left[2] + 0.4, self.y0, right[0] - 0.4, self.y1)
+        for ring in self.rings:
+            tap_ring(cell, "ptap", *ring)
+
+    def origin(self, index):
+        """Lower left corner of the diffusion of a device in the given p-well."""
+        ring = self.rings[index]
+        return ring[0] + 0.94, ring[1] + 1.27
 
 
 class Resistors:

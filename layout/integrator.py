@@ -1,7 +1,7 @@
 # Integrator amplifier and bias filters
 
-from devices import (Mim, Mos, Resistors, box, isolated_follower, join_segments, label, rect,
-                     supply_stubs, tap, tie_dummy, via, wire)
+from devices import (PIN_SIZE, Mim, Mos, Resistors, edge_pin, isolated_follower,
+                     join_segments, rect, supply_stubs, tap, tie_dummy, via, wire)
 
 # devices: kind, finger width, length, fingers
 INPUT = ("nfet_01v8_lvt", 5, 0.15, 4)
@@ -31,18 +31,6 @@ RIGHT = 42.8
 VDD_Y = 48.07
 OUT_Y = 9.7
 BIAS_Y = {"vpi": 39.0, "vbp": 40.0, "vcas": 41.0, "vbn": 42.0}
-PIN = 0.5
-
-
-def edge_pin(cell, layer, name, side, edge, along):
-    """Pin of PIN by PIN on layer with one side on the block edge."""
-    if side in ("left", "right"):
-        x, y = edge + (PIN / 2 if side == "left" else -PIN / 2), along
-    else:
-        x, y = along, edge + (PIN / 2 if side == "bottom" else -PIN / 2)
-    box(cell, layer, x, y, PIN, PIN)
-    label(cell, layer, x, y, name, PIN)
-    return x, y
 
 
 class Amplifier:
@@ -221,12 +209,12 @@ class Amplifier:
         rect(cell, "m1", -0.29, BOTTOM, RIGHT, RAIL_Y + 0.145)
         rect(cell, "m1", RIGHT - 0.45, BOTTOM, RIGHT, 34.715)
         rect(cell, "m1", 41.5, 34.425, RIGHT, 34.715)
-        via(cell, left + PIN / 2, BOTTOM + PIN / 2, "m1", "m2")
-        edge_pin(cell, "m2", "vss", "left", left, BOTTOM + PIN / 2)
+        via(cell, left + PIN_SIZE / 2, BOTTOM + PIN_SIZE / 2, "m1", "m2")
+        edge_pin(cell, "m2", "vss", "left", left, BOTTOM + PIN_SIZE / 2)
 
         # run vdd from edge to edge along the filter capacitors' n-tap
         rect(cell, "m1", left, VDD_Y - 0.145, RIGHT, VDD_Y + 0.145)
-        via(cell, left + PIN / 2, VDD_Y, "m1", "m2")
+        via(cell, left + PIN_SIZE / 2, VDD_Y, "m1", "m2")
         edge_pin(cell, "m2", "vdd", "left", left, VDD_Y)
 
         # bring the bias inputs in from the left edge above the filter bank

@@ -42,6 +42,10 @@ SIDES = {
     "gerstrip_integrator2": {"in": "right", "out": "top", "fb": "top",
                              "vbp": "left", "vpi": "left", "vcas": "left", "vbn": "left",
                              "vdd": "left", "vss": "left"},
+    "gerstrip_bias": {"iref": "top", "ithr": "top", "cal": "top", "inj": "right", "ith": "right",
+                      "vth": "right", "vbnt": "bottom", "vbp": "left", "vpi": "left",
+                      "vcas": "left", "vbn": "left", "vbl": "left", "vdd": "left",
+                      "vss": "left"},
 }
 PIN_LAYERS = {(69, 16): "m2", (70, 16): "m3"}
 
@@ -80,3 +84,16 @@ def test_block_fits_the_channel_column(name, tmp_path):
     assert sorted(pins) == sorted(SIDES[name])
     for port, side in SIDES[name].items():
         assert side in pins[port], (port, pins[port])
+
+
+def test_bias_calibration_pins_stay_in_the_right_half(tmp_path):
+    import gdstk
+
+    build(ROOT / "layout" / "gerstrip_bias.py", tmp_path / "block.gds")
+    cell = gdstk.read_gds(str(tmp_path / "block.gds")).top_level()[0]
+    (x0, _), (x1, _) = cell.bounding_box()
+
+    # keep cal and inj away from the trim lines and out on the macro's left
+    for label in cell.labels:
+        if label.text in ("cal", "inj"):
+            assert label.origin[0] > (x0 + x1) / 2, label.text

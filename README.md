@@ -87,6 +87,7 @@ wiring. Integrator1 is 77.6 um wide, but its pins are still inside the block.
 | `gerstrip_preamp` | 6519 um2 | 101.1 deg (ss_hot), sensor load |
 | `gerstrip_integrator1` | 3999 um2 | 71.5 deg (ss_hot), driven by the preamplifier, loaded by integrator2 |
 | `gerstrip_integrator2` | 2907 um2 | 62.2 deg (ss_hot), driven by integrator1, loaded by the discriminator |
+| `gerstrip_bias` | 8154 um2 | no loop; 1.449 mA of channel supply current at tt with the bias cell drawn |
 
 The integrators' figures come from `signoff run` of their own configurations after integrator2 was
 drawn and integrator1's pins were brought to its edges (before: integrator1 72.6 deg, integrator2
@@ -113,6 +114,7 @@ and one `vss` pin on the left edge, and `vdd` and `vss` rails that also reach th
 |---|---|---|---|---|
 | `gerstrip_integrator1` | -34.7 1.0 42.8 52.6 | `in` (metal 2) | `hold` (metal 3) | `out` (metal 3), `fb` (metal 2) |
 | `gerstrip_integrator2` | -13.54 1.0 42.8 52.6 | none | `out` (metal 3), `fb` (metal 2) | `in` (metal 2) |
+| `gerstrip_bias` | 0 0 77.0 105.9 | `vbnt` (metal 2) | `iref`, `ithr`, `cal` (metal 3) | `inj`, `ith`, `vth` (metal 3) |
 
 The rows and items that are not met or not built are listed with their reasons in
 `signoff/pending`, which `make check` prints at its end. The whole of `.ci/run` took 12 min 45 s on
@@ -135,7 +137,7 @@ The rows and items that are not met or not built are listed with their reasons i
 ```
 make run      # simulate the three-strip channel at tt, print crosstalk, peaking time and pulse counts
 make check    # draw the layouts, install the Python packages in .venv, run the tests, run signoff on every configuration
-make layout   # draw the preamplifier and both integrators into build/gds with gdstk
+make layout   # draw the preamplifier, both integrators and the bias cell into build/gds with gdstk
 make pictures # render the layouts to doc/ with the klayout module
 ```
 
@@ -162,7 +164,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `
 edited here. `signoff/gerstrip_crossings.toml` holds the project's own rows at two corners that cross
 the passives against the transistors. `signoff/gerstrip_preamp.toml`,
 `signoff/gerstrip_integrator1.toml` and `signoff/gerstrip_integrator2.toml` sign off the drawn blocks (DRC, LVS, extraction and their loop
-margin).
+margin). `signoff/gerstrip_bias.toml` signs off the bias cell the same way, with the channel's supply
+current as its row.
 
 ## Layout of the project
 
