@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 BLOCKS := gerstrip_preamp gerstrip_integrator1 gerstrip_baseline gerstrip_integrator2 \
-	gerstrip_discriminator gerstrip_trimdac
+	gerstrip_discriminator gerstrip_trimdac gerstrip_bias
 GDS := $(BLOCKS:%=build/gds/%.gds)
 PICTURES := $(BLOCKS:%=doc/%.png)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
