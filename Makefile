@@ -10,7 +10,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BLOCKS := gerstrip_preamp gerstrip_integrator1 gerstrip_baseline gerstrip_integrator2 \
 	gerstrip_discriminator gerstrip_trimdac gerstrip_bias
 GDS := $(BLOCKS:%=build/gds/%.gds)
-PICTURES := $(BLOCKS:%=doc/%.png)
+MACRO := build/gds/gerstrip_channel.gds build/gds/gerstrip_array3.gds build/lef/gerstrip_channel.lef
+PICTURES := $(BLOCKS:%=doc/%.png) doc/gerstrip_channel.png doc/gerstrip_array3.png
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 RUNS ?= build/signoff
 
@@ -33,19 +34,25 @@ signoff: $(VENV)/.done
 		signoff run $$config || exit 1; \
 	done
 
-# drawn blocks, one gdstk script each
-layout: $(GDS)
+# drawn blocks, one gdstk script each, then the channel macro, its LEF and the three-channel array
+layout: $(GDS) $(MACRO)
 
 build/gds/%.gds: layout/%.py layout/devices.py $(VENV)/.done
 	$(PYTHON) layout/$*.py $@
 
 build/gds/gerstrip_integrator1.gds build/gds/gerstrip_integrator2.gds: layout/integrator.py
 
+$(MACRO) &: layout/gerstrip_channel.py layout/devices.py $(GDS)
+	$(PYTHON) layout/gerstrip_channel.py --gds build/gds --lef build/lef
+
 # layout pictures for the documents, with the klayout module
 pictures: $(PICTURES)
 
 doc/%.png: build/gds/%.gds layout/render.py
 	$(KLAYOUT_PYTHON) layout/render.py --width 480 $<:$@
+
+doc/gerstrip_channel.png: build/gds/gerstrip_channel.gds layout/render.py
+	$(KLAYOUT_PYTHON) layout/render.py --width 160 $<:$@
 
 $(VENV)/.done: requirements.txt
 	python3 -m venv $(VENV)

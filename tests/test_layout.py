@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-SCRIPTS = sorted((ROOT / "layout").glob("gerstrip_*.py"))
+SCRIPTS = sorted(path for path in (ROOT / "layout").glob("gerstrip_*.py") if path.stem != "gerstrip_channel")
 
 
 def build(script, output):
