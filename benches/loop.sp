@@ -1,5 +1,6 @@
 gerstrip loop gains, Tian probes at each fb and at the baseline holder's input
 .include benches/probe.spice
+.include cells/gerstrip_channel.spice
 
 * supply and references
 Vdd vdd 0 {vdd}
@@ -29,11 +30,9 @@ Xp_int1 sh1 sh1_fb tian_probe
 Xp_int2 sh2 sh2_fb tian_probe
 Xp_bl sh2 sense tian_probe
 
-* estimated wire loads, as in the channel
-Cw_sh2 sh2 0 30f
-Cw_vbl vbl 0 40f
-Cw_ith ith 0 20f
-Cw_out out 0 10f
+* wiring between the blocks, as in the channel
+Xwire in pre sh1 sh2 hold vbl ith vth out t3 t2 t1 t0 cal iref ithr vbp vpi vcas vbn vbnt 0
++ gerstrip_wireloads
 
 
 .control

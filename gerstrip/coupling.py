@@ -9,6 +9,7 @@ from gerstrip.noiseshare import parse_netlist
 
 ARRAY = "gerstrip_array3"
 CHANNELS = 3
+PITCH_UM = 100.0
 RESOLUTION_FF = 0.01
 SUPPLIES = {"vdd", "vss", "0"}
 VICTIMS = ("in", "sh1", "sh2")
@@ -58,10 +59,14 @@ def capacitors(text, cell=ARRAY):
 
 
 def channel_of(net):
-    """Channel index of a net of the array: a port such as in_1, or an inner net such as xc1_sh2."""
+    """Channel index of a net of the array: a port such as in_1, an inner net such as xc1_sh2, or an
+    unnamed net such as net_176_3_395_02, which the extraction names by its position (x 176.3 um)."""
     match = re.match(r"^xc(\d+)_", net)
     if match:
         return int(match.group(1))
+    match = re.match(r"^net_(\d+)_(\d+)_\d+_\d+$", net)
+    if match:
+        return int(float(f"{match.group(1)}.{match.group(2)}") // PITCH_UM)
     match = re.match(r"^[a-z0-9]+_(\d+)$", net)
     if match:
         return int(match.group(1))
@@ -69,7 +74,9 @@ def channel_of(net):
 
 
 def local_name(net):
-    """A net's name inside its channel: in for in_1, sh2 for xc1_sh2."""
+    """A net's name inside its channel: in for in_1, sh2 for xc1_sh2; an unnamed net keeps its name."""
+    if net.startswith("net_"):
+        return net
     match = re.match(r"^xc\d+_(.+)$", net)
     if match:
         return match.group(1)

@@ -18,6 +18,7 @@ WINDOW = 150e-9
 
 AC_BENCH = """
 .include {root}/benches/probe.spice
+.include {root}/cells/gerstrip_channel.spice
 
 * supply and references
 Vdd vdd 0 {{vdd}}
@@ -44,11 +45,9 @@ Xdisc sh2 vth ith out vbp vdd 0 gerstrip_discriminator
 Cl out 0 20f
 Xp_pre pre pre_fb tian_probe
 
-* estimated wire loads, as in the channel
-Cw_sh2 sh2 0 30f
-Cw_vbl vbl 0 40f
-Cw_ith ith 0 20f
-Cw_out out 0 10f
+* wiring between the blocks, as in the channel
+Xwire in pre sh1 sh2 hold vbl ith vth out t3 t2 t1 t0 cal iref ithr vbp vpi vcas vbn vbnt 0
++ gerstrip_wireloads
 
 .control
 set num_threads=1

@@ -22,6 +22,8 @@ C5 out_1 vdd 1.2f
 C6 xc0_sh2 in_0 0.9f
 C7 in_1 xc0_xpre_hz 0.01f
 C8 out_2 xc2_xdisc_buffer 2.0f
+C9 net_176_3_395_02 in_2 0.02f
+C10 net_48_42_44_5 xc0_sh1 0.4f
 .ends gerstrip_array3
 """
 
@@ -42,6 +44,8 @@ def test_net_names():
     assert channel_of("trim3_0") == 0 and local_name("trim3_0") == "trim3"
     assert channel_of("xc0_xpre_hz") == 0 and local_name("xc0_xpre_hz") == "xpre_hz"
     assert channel_of("vss") is None
+    assert channel_of("net_176_3_395_02") == 1 and channel_of("net_48_42_44_5") == 0
+    assert channel_of("net_248_0_12_5") == 2
 
 
 def test_known_largest_couplings():
@@ -106,3 +110,10 @@ def test_command_line(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert "coupling: error" in result.stderr
+
+
+def test_unnamed_net_counts_for_its_channel():
+    # C10 is inside channel 0 and C9 reaches channel 2 from channel 1, so only C9 is a neighbour's
+    assert measure(ARRAY)["analog"][1:] == ("xc1_sh2", "xc2_sh1")
+    larger = ARRAY.replace("C9 net_176_3_395_02 in_2 0.02f", "C9 net_176_3_395_02 in_2 0.45f")
+    assert measure(larger)["analog"] == (pytest.approx(0.45), "net_176_3_395_02", "in_2")

@@ -97,3 +97,60 @@ def test_bias_calibration_pins_stay_in_the_right_half(tmp_path):
     for label in cell.labels:
         if label.text in ("cal", "inj"):
             assert label.origin[0] > (x0 + x1) / 2, label.text
+
+
+@pytest.fixture(scope="module")
+def macro(tmp_path_factory):
+    """The channel macro, its array and its LEF, assembled twice from freshly drawn blocks."""
+    folder = tmp_path_factory.mktemp("macro")
+    for script in SCRIPTS:
+        print(f"draw {script.stem}")
+        build(script, folder / f"{script.stem}.gds")
+    builds = []
+    for run in ("first", "second"):
+        output = folder / run
+        output.mkdir()
+        for gds in folder.glob("gerstrip_*.gds"):
+            (output / gds.name).write_bytes(gds.read_bytes())
+        print(f"assemble the macro, {run} time")
+        subprocess.run([sys.executable, str(ROOT / "layout" / "gerstrip_channel.py"), "--gds", str(output),
+                        "--lef", str(output)], cwd=ROOT, check=True, capture_output=True)
+        builds.append(output)
+    return builds
+
+
+def test_macro_builds_give_the_same_bytes(macro):
+    first, second = macro
+    for name in ("gerstrip_channel.gds", "gerstrip_array3.gds", "gerstrip_channel.lef"):
+        assert (first / name).read_bytes() == (second / name).read_bytes(), name
+
+
+def test_macro_fits_the_pitch_with_its_ports_at_the_ends(macro):
+    import gdstk
+
+    library = gdstk.read_gds(str(macro[0] / "gerstrip_channel.gds"))
+    cell = next(cell for cell in library.top_level() if cell.name == "gerstrip_channel")
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"macro box {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f}")
+    assert (x0, y0) == pytest.approx((0.0, 0.0)) and x1 == pytest.approx(100.0, abs=1e-6)
+
+    # in at the bond end, the rest at the far end
+    ends = {label.text: label.origin[1] for label in cell.labels if label.texttype == 16}
+    assert ends["in"] < 1.0
+    for port in ("out", "trim3", "trim2", "trim1", "trim0", "cal", "iref", "ithr"):
+        assert ends[port] > y1 - 1.0, port
+
+    # the LEF states the same size
+    lef = (macro[0] / "gerstrip_channel.lef").read_text()
+    assert f"SIZE 100.000 BY {y1:.3f} ;" in lef
+
+
+def test_array_abuts_three_channels(macro):
+    import gdstk
+
+    library = gdstk.read_gds(str(macro[0] / "gerstrip_array3.gds"))
+    cell = next(cell for cell in library.top_level() if cell.name == "gerstrip_array3")
+    (x0, _), (x1, _) = cell.bounding_box()
+    assert (x0, x1) == pytest.approx((0.0, 300.0))
+    names = {label.text for label in cell.labels if label.texttype == 16}
+    assert {f"in_{index}" for index in range(3)} <= names and {f"out_{index}" for index in range(3)} <= names

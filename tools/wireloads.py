@@ -10,14 +10,17 @@ from gerstrip.coupling import farads  # noqa: E402
 from gerstrip.noiseshare import parse_netlist, split_instance  # noqa: E402
 
 CHANNEL = "gerstrip_channel"
+SUPPLIES = ("vdd", "vss")
 
 
 def net_capacitance(elements):
     """Total capacitance on each net of a subcircuit, in fF, couplings counted on both nets."""
     totals = {}
     for words in elements:
-        if not words[0].lower().startswith("c") or len(words) < 4:
+        if not words[0].lower().startswith("c"):
             continue
+        if len(words) < 4:
+            raise ValueError(f"short capacitor line: {' '.join(words)}")
         first, second = words[1].lower(), words[2].lower()
         if first == second:
             continue
@@ -31,11 +34,16 @@ def wire_loads(macro_text, block_texts, schematic_text):
     """Capacitance that the macro's wiring adds to each net between blocks."""
     _, macro = parse_netlist(macro_text)
     _, schematic = parse_netlist(schematic_text)
+    for name, parsed in (("extracted macro", macro), ("schematic", schematic)):
+        if CHANNEL not in parsed:
+            raise ValueError(f"the {name} holds no subcircuit {CHANNEL}")
     in_macro = net_capacitance(macro[CHANNEL][1])
     in_blocks = {}
     for words in schematic[CHANNEL][1]:
         cell, nets = split_instance(words)
         _, block = parse_netlist(block_texts[cell])
+        if cell not in block:
+            raise ValueError(f"the extracted netlist of {cell} holds no subcircuit {cell}")
         ports = block[cell][0]
         totals = net_capacitance(block[cell][1])
         for port, net in zip(ports, nets):
@@ -59,7 +67,9 @@ def main():
     blocks = {cell: (folder / f"{cell}.spice").read_text() for cell in cells}
     loads = wire_loads((folder / f"{CHANNEL}.spice").read_text(), blocks, schematic)
     for net, value in loads.items():
-        print(f"{net} {value:.2f} fF")
+        if net in SUPPLIES:
+            continue
+        print(f"Cw_{net} {net} vss {value:.1f}f")
     return 0
 
 
