@@ -14,6 +14,7 @@ MACRO := build/gds/gerstrip_channel.gds build/gds/gerstrip_array3.gds build/lef/
 PICTURES := $(BLOCKS:%=doc/%.png) doc/gerstrip_channel.png doc/gerstrip_array3.png
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 RUNS ?= build/signoff
+SIGNOFF_JOBS ?= 3
 
 .PHONY: run check test signoff tables layout pictures trim-procedure datasheet clean
 
@@ -28,11 +29,14 @@ check: layout test signoff
 test: $(VENV)/.done
 	$(PYTHON) -m pytest -v tests
 
+# every configuration, SIGNOFF_JOBS at a time, each printed whole with its time once it ends
 signoff: $(VENV)/.done
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/logs
+	@printf '%s\n' $(CONFIGS) | xargs -P $(SIGNOFF_JOBS) -I{} sh -c '\
+		log=build/logs/$$(basename {} .toml).log; start=$$(date +%s); \
+		signoff run {} > $$log 2>&1; status=$$?; \
+		echo "signoff run {}: exit $$status after $$(( $$(date +%s) - start )) s" >> $$log; \
+		flock build/logs/.print cat $$log; exit $$status'
 
 # drawn blocks, one gdstk script each, then the channel macro, its LEF and the three-channel array
 layout: $(GDS) $(MACRO)

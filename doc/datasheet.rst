@@ -23,8 +23,9 @@ the design. It depends on the preamplifier's input impedance in the signal band.
 therefore carries 825 uA, and most of that current comes from an injector that leaves the cascode
 branch light and fast.
 
-The preamplifier, the first integrator and the baseline holder are drawn. The other four blocks
-(integrator2, the discriminator, the trim DAC and the bias cell) exist as schematics.
+Every block is drawn, and the channel is a macro 100 um wide that abuts its neighbours on both long
+edges, where they share the ``vdd`` and ``vss`` rails. The strip is bonded to ``in`` at one end, and
+``out``, the trim code, ``cal``, ``iref`` and ``ithr`` leave at the other.
 
 Pins
 ----
@@ -112,21 +113,20 @@ Results
 Each configuration in ``signoff/`` is signed off by its own run of ``signoff run``, and the tables
 below name the run and its verdict. The column "View" says what was simulated:
 
-extracted core
-   The channel benches simulate the drawn blocks from their netlists extracted by Magic, and the
-   other blocks as schematics with estimated wire loads. Signoff labels these figures "schematic",
-   because some blocks are still schematics.
-
 extracted
-   A drawn block's own configuration, the block extracted and the blocks around it as schematics.
+   The channel benches simulate every block from its netlist extracted by Magic, with the wiring
+   between the blocks as capacitance taken from the macro's extraction. In a block's own
+   configuration, that block is extracted and the blocks around it are schematics. In
+   ``signoff/gerstrip_channel.toml`` three abutted channels are extracted whole, with the wiring
+   between blocks and between neighbours.
 
 schematic
    A bench that contains no drawn block (the MOS capacitor's C-V run and the check of the loop
    probe).
 
 model
-   The Python model of the channel, fitted to the extracted core at each corner by the ``model``
-   bench. "Model against extracted core" compares the model's crosstalk with a transistor run of the
+   The Python model of the channel, fitted to the extracted channel at each corner by the ``model``
+   bench. "Model against extracted" compares the model's crosstalk with a transistor run of the
    same three strips.
 
 A status of "missed (stretch)" marks a stretch goal, which gates nothing. "Reported" rows have no
@@ -145,16 +145,26 @@ The model's fitted parameters are tabulated below.
 Area
 ----
 
-The areas of the drawn blocks are their layout areas as signoff measures them. For the blocks that
-are not drawn, the area is an estimate. The device area of each block is summed from its
-schematic (W times L times fingers and multiplier for transistors, W times L for MIM capacitors, and
-W times L plus both heads for poly resistors), and it is scaled by the ratio of layout area to device
-area of the drawn blocks taken together, so the estimate assumes that the other blocks pack like
-the drawn ones.
+Every area is a drawn area as signoff measures it, the box of the cell. The device area beside it is
+summed from the block's schematic (W times L times fingers and multiplier for transistors, W times L
+for MIM capacitors, and W times L plus both heads for poly resistors), and the "Devices" column
+gives its share of the drawn area. The macro places the seven blocks in one column between the
+shared rails, the shields and the side channels that carry the wiring.
 
 .. include:: datasheet/rows.rst
    :start-after: .. section areas
    :end-before: .. section trim
+
+.. figure:: gerstrip_channel.png
+   :width: 160
+
+   Layout of ``gerstrip_channel``, 100 um wide, rendered by ``make pictures`` from
+   ``layout/gerstrip_channel.py``. The bond end with ``in`` is at the bottom.
+
+.. figure:: gerstrip_array3.png
+   :width: 480
+
+   Layout of ``gerstrip_array3``, three channels abutted, the middle one mirrored.
 
 .. figure:: gerstrip_preamp.png
    :width: 480
@@ -173,6 +183,28 @@ the drawn ones.
    Layout of ``gerstrip_baseline``, rendered by ``make pictures`` from
    ``layout/gerstrip_baseline.py``.
 
+.. figure:: gerstrip_integrator2.png
+   :width: 480
+
+   Layout of ``gerstrip_integrator2``, rendered by ``make pictures`` from
+   ``layout/gerstrip_integrator2.py``.
+
+.. figure:: gerstrip_discriminator.png
+   :width: 480
+
+   Layout of ``gerstrip_discriminator``, rendered by ``make pictures`` from
+   ``layout/gerstrip_discriminator.py``.
+
+.. figure:: gerstrip_trimdac.png
+   :width: 480
+
+   Layout of ``gerstrip_trimdac``, rendered by ``make pictures`` from ``layout/gerstrip_trimdac.py``.
+
+.. figure:: gerstrip_bias.png
+   :width: 480
+
+   Layout of ``gerstrip_bias``, rendered by ``make pictures`` from ``layout/gerstrip_bias.py``.
+
 Curves
 ------
 
@@ -187,14 +219,14 @@ here.
 .. figure:: datasheet/pulses.png
 
    Hit and neighbour pulses for a hit into the middle of three strips at every corner, bench
-   ``xtalk`` on the extracted core (solid), with the model's pulses for the same charge from bench
+   ``xtalk`` on the extracted channels (solid), with the model's pulses for the same charge from bench
    ``model`` (dashed), ``signoff run signoff/gerstrip.toml``. Each trace is ``sh2`` less its level
    before the hit. The lower panel shows the neighbour with the larger excursion.
 
 .. figure:: datasheet/zin.png
 
    Magnitude of the preamplifier's input impedance at every corner, bench ``model`` of
-   ``signoff run signoff/gerstrip.toml``: the extracted core, computed from its open-loop run (solid),
+   ``signoff run signoff/gerstrip.toml``: the extracted channel, computed from its open-loop run (solid),
    and the fitted model (dashed). The model is fitted in the shaded band, which carries the crosstalk.
    Above about 200 MHz the amplifier's further poles make the transistors' curve peak, which the
    one-pole model does not follow. There the 18 pF of the sensor (about 30 Ohm at 300 MHz) sets the
@@ -203,16 +235,15 @@ here.
 .. figure:: datasheet/noise.png
 
    The five largest shares of the output noise power at the two noise corners, bench ``noise`` of
-   ``signoff run signoff/gerstrip.toml`` on the extracted core. The ENC in each title is the row
-   ``enc`` or ``enc_stretch`` of the same run. Devices inside the extracted blocks are named as
-   extraction renumbers them (for example ``x1.xpre.x88.x0``), so such a name does not map back to
-   a schematic device by itself.
+   ``signoff run signoff/gerstrip.toml`` on the extracted channels. The ENC in each title is the row
+   ``enc`` or ``enc_stretch`` of the same run. Each bar is a schematic device of ``cells/``, its
+   extracted fingers and segments found by their nets and summed.
 
 .. figure:: datasheet/linearity.png
 
    Peak of ``sh2`` below its baseline against the injected charge at the linearity corner, with the
    least-squares line through zero and the deviation from it, bench ``linearity`` of
-   ``signoff run signoff/gerstrip.toml`` on the extracted core.
+   ``signoff run signoff/gerstrip.toml`` on the extracted channel.
 
 Trim on the model
 -----------------
@@ -255,5 +286,6 @@ its table above. The open items are these:
   it, which moves the untrimmed threshold against a trim made at 27 C. No row covers it yet.
 - The boost timer of the baseline holder does not discharge on a supply dropout and runs out on a
   supply ramp slower than about 25 us. The ``startup`` bench covers only a 10 us ramp from 0 V.
-- Integrator2, the discriminator, the trim DAC and the bias cell are not drawn, so their area is an
-  estimate and the channel has not been extracted as a whole.
+- The 64-channel block (threshold DAC, bias bank, readout slices and their chains) is not built,
+  and with it the dark rate at the nominal threshold, the resolving time of two hits and the supply
+  current at the DAC's top code are not stated yet.

@@ -3,11 +3,14 @@ Design review
 
 The plan was reviewed before design by working concrete cases through it, and the changed plan was
 reviewed again, by reading, hand calculation and a few small runs, once the first channel worked.
-Each failing case is kept here with its severity, the fix and the run that covers it. A run named here is a bench in
-``signoff/gerstrip.toml`` (the locked rows and the project rows) or ``signoff/gerstrip_crossings.toml``.
-"Open" means the covering run exists but its row is not met yet, and the row stands in
-``signoff/pending``. Every figure in the table comes from the schematic, from the bench named in its
-row.
+A third review read the landed core and the plan for the channel macro and the 64-channel block
+(R13 to R25). Each failing case is kept here with its severity, the fix and the run that covers it.
+A run named here is a bench in ``signoff/gerstrip.toml`` (the locked rows and the project rows),
+``signoff/gerstrip_crossings.toml`` or ``signoff/gerstrip_channel.toml`` (the three abutted
+channels extracted whole). "Open" means that the covering run or part is not built or its row is
+not met yet, and it stands in ``signoff/pending``. Figures up to R12 come from the schematic, those
+of the L rows from the extracted preamplifier and integrator1, and those from R13 on from every
+block drawn and extracted, each from the bench named in its row.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +99,8 @@ row.
        baseline holder is in the loop, and ngspice reports an error that voids every run.
      - every bench fails
      - The T-network capacitors are pfet gates in accumulation over an n-well at vss, and the holder's
-       capacitor is MIM. They track the gate oxide by about -2.5 % and +1.8 % instead of -10 % and
+       capacitor was MIM at first and is now an lvt nfet gate in inversion. The T-network capacitors
+       track the gate oxide by about -2.5 % and +1.8 % instead of -10 % and
        +8 %, so the peaking-time spread is wider than the plan's.
      - ``moscap`` at every corner (project row ``mos_capacitance``); ``xtalk`` and the crossings
    * - D4
@@ -203,7 +207,7 @@ row.
        finds the drawn blocks' devices in their extracted netlists by their nets: 102 mV at least
        over the corners, 125 mV at least at the crossed corners (after the last holder change,
        ``signoff sim``)
-   * - R13
+   * - H1
      - Review of the changed plan: at ff, 1.62 V, 105 C the discriminator's lvt pair keeps only 23 to
        34 mV across it, so the trip moves 7.5 mV (about 0.15 fC) from the programmed threshold
        (review's own DC run).
@@ -252,3 +256,98 @@ row.
        17.7 kOhm, so Ithr alone sets the threshold at code 8: 2.35 uA for 1.0 fC.
      - ``threshold --at ithr=0,2.65u,10.6u`` at tt: 0.08, 1.11 and 4.03 fC; ``headroom`` adds Ithr
        10.6 uA at code 15 at every corner; ``trim``, 30 samples
+   * - R13
+     - ``make run`` on a fresh clone failed with "layout of gerstrip_preamp: there is no file
+       build/gds/gerstrip_preamp.gds", because ``run`` simulated the drawn blocks without drawing
+       them.
+     - the README's first command fails
+     - ``run`` depends on ``layout``, which now also draws the macro.
+     - ``make run`` inside ``.ci/run`` on a fresh clone with an empty HOME
+   * - R14
+     - The noise bench put 18 pF from ``in`` to ground, while the sensor has both neighbours'
+       preamplifiers present, whose input noise reaches the hit strip through 7 pF each. With three
+       channels on the three-strip sensor, ENC read 2015 e at ss_hot and 1731 e at tt, against 1961 e
+       and 1686 e.
+     - ENC read 2.8 % low
+     - The noise bench is the three-strip sensor with both neighbours as whole channels, and keeps
+       its figure ``enc_e``.
+     - ``noise`` at ss_hot and tt: 2034 e and 1743 e with every block drawn and the macro's wire
+       loads (``signoff run signoff/gerstrip.toml``)
+   * - R15
+     - On the extracted core the noise ranking named fingers ("x1.xint1.x26.x0 7.45 %"), so no
+       device could be named.
+     - noise work blind
+     - The ranking groups extracted devices back to their schematic devices by their nets, sums
+       their fingers and prints the five largest under their names in ``cells/``.
+     - ``noise``, whose printout at ss_hot starts "xh.xpre.XM1 37.53 %, xh.xint1.XRC 14.54 %";
+       ``tests/test_noiseshare.py``
+   * - R16
+     - ``gerstrip_trimdac`` had a port ``vbnc`` and ``gerstrip_discriminator`` a port ``vbn`` that
+       nothing inside used.
+     - dead pins in a drawn block
+     - Both ports were dropped before the blocks were drawn.
+     - LVS of both blocks in their own configurations and in the macro
+   * - R17
+     - gdstk wrote the build time into each GDS, so every rebuilt layout differed from the run that
+       the datasheet names.
+     - the datasheet's inputs never match
+     - Every GDS carries a fixed timestamp.
+     - ``tests/test_layout.py``: two builds of every block, of the macro, the array and the LEF
+       compared byte for byte
+   * - R18
+     - At the 1.0 fC threshold, 3.1 sigma of the noise at ss_hot, Rice's formula gives 83 to 206 kHz
+       of noise counts a channel at ss_hot (review's hand calculation).
+     - dark counts swamp low flux
+     - None yet: a dark-rate figure from ``.noise`` and a nominal threshold near 4 sigma come with
+       the shared threshold DAC.
+     - Open (``dark_rate`` in ``signoff/pending``)
+   * - R19
+     - A coupling budget of 0.5 fF is about 50 times too loose for a CMOS net: 0.5 fF from the hit's
+       ``out`` into a neighbour's ``in`` injects 0.9 fC, about 45 % crosstalk.
+     - crosstalk fails on the drawn array
+     - Coupling is budgeted by swing: at most 0.01 fF from ``out`` or a trim line of any channel to
+       any channel's ``in``, ``sh1`` or ``sh2``, at most 0.5 fF from an analog net to a neighbour's.
+       ``in`` and ``cal`` run on the macro's right side between grounded shields, ``out`` and the
+       trim lines on its left behind a grounded shield, and the shared rails lie between channels.
+     - ``coupling`` of ``signoff/gerstrip_channel.toml`` on the extracted array: 0.0067 fF from
+       ``out_0`` to channel 0's ``sh2``, no coupling between channels above the 0.0010 fF that the
+       extraction writes
+   * - R20
+     - With the trim bits, the calibration bit and the DAC code in the count chain, each shift of a
+       readout changes every channel's threshold.
+     - counts wrong on every line
+     - None yet: a configuration chain with holding registers comes with the readout slice.
+     - Open (``gerstrip_slice`` and ``gerstrip64:spec:block_function_typical`` in
+       ``signoff/pending``)
+   * - R21
+     - The threshold was Rth·(Ithr + Itrim) with code 8 adding 5.8 uA, so Ithr from 0 to 19 uA gave
+       only 0.55 to 2.34 fC and overdrove the ``ith`` diode.
+     - threshold range, headroom and spread fail
+     - The trim is signed about code 8 and Rth is 17.7 kOhm, so Ithr alone sets the threshold (T1).
+       The DAC copies' matching comes with the shared DAC.
+     - as T1; the copies' spread is open with ``gerstrip_thrdac`` in ``signoff/pending``
+   * - R22
+     - ``out`` is high about 47 ns at 2 fC, a paralysable dead time that loses 4.6 % of photons at a
+       1 MHz Poisson rate, so "every hit counted at 1 MHz" cannot hold.
+     - count-rate claim false
+     - None yet: the resolving time is to be stated at every corner and the Poisson loss given from
+       the model.
+     - Open (``resolving_time`` in ``signoff/pending``)
+   * - R23
+     - The preamplifier was drawn 100.1 um wide, over a 100 um pitch that must also hold half of two
+       shared rails, shields and tap rows.
+     - minor: the pitch can't hold it
+     - The preamplifier was turned to 66.1 um wide, and the widest block is now 77.5 um.
+     - The macro is 100.0 um wide (``lef`` of ``signoff/gerstrip_channel.toml``;
+       ``tests/test_layout.py``)
+   * - R24
+     - A latch that copies and clears the counter loses a hit that lands in the latch clock.
+     - minor: lost counts
+     - None yet: the slice is to load the counter with that clock's increment on latch.
+     - Open (``gerstrip_slice`` in ``signoff/pending``)
+   * - R25
+     - Each channel draws Ithr plus about 2.5 times (Ithr + Itrim) from ``vdd``, about 1.51 mA at the
+       DAC's top code with trim 15.
+     - minor: supply at the top threshold
+     - None yet: the datasheet is to state the supply at the top threshold.
+     - Open (``supply_top_threshold`` in ``signoff/pending``)

@@ -565,3 +565,36 @@ The hand-run copy of the ff_cold crosstalk deck with the hit at 300 ns reads 9.8
 trim bench (30 samples at tt, run while the preamplifier's bond edge was still 0.5 um closer to its
 input capacitor) gives 0.073 fC of spread before trim against 0.080 fC, 0.019 fC after trim against
 0.020 fC, and ideal codes of 5.91 to 10.19 against 5.08 to 10.56.
+
+Discriminator, trim DAC and bias cell drawn
+-------------------------------------------
+
+The first drawing of the trim DAC failed LVS (``signoff run signoff/gerstrip_trimdac.toml``): "the
+device at (39.79, 21.61) reaches the rest of its net only through the well or substrate". The
+source of the cascode gate's diode stack was tied to the middle substrate tap row, whose metal 1
+stopped short of the bottom ``vss`` rail, so that source reached ``vss`` only through the
+substrate. The middle rail now drops to the bottom rail on metal 3 along the right edge.
+
+The bias cell was drawn while its Ithr cascode XN8 was still 3.4 um wide. Once the threshold change
+had made it 6.8 um, the macro's run failed LVS of the bias cell with "XN8 is nfet_01v8 W=6.8 L=1
+in the schematic and W=3.4 L=1 in the layout". The finger is now 6.8 um tall in the same slot, under
+the cascoded cells' well, and the bias cell keeps its 77.0 um by 105.9 um box.
+
+Channel macro assembly
+----------------------
+
+These failures came from ``signoff run signoff/gerstrip_channel.toml --only drc,lvs,lef`` on the
+first assemblies of the seven drawn blocks.
+
+- LVS of the channel found the discriminator's ``vdd`` net apart from the port. The discriminator
+  and the trim DAC label ``vdd`` and ``vss`` on both edges, and the script tied only the last pin
+  it read of each port, the right one. In one channel the right rail then met the left rail through
+  no block. Every supply pin of a block is now tied to the rail on its side, so blocks with pins on
+  both edges also join the rails along the column.
+- DRC of the array found 18 metal 3 spacing errors (met3.2) where the bias lines leave the bias
+  cell. Its pins are 0.7 um apart and go to tracks 0.7 um apart, so the full 0.5 um pads of the
+  vias onto neighbouring tracks sat 0.28 um apart corner to corner. The track vias now have pads
+  0.33 um wide, the least that encloses the cut.
+- The LEF check found ``out`` and ``trim3..0`` off their metal: the pin boxes were 0.5 um wide on
+  0.3 um tracks, and the tracks ran 0.15 um past the macro's top edge. Each pin is now as wide as
+  its wire, and every wire that leaves the macro stops at its edge.

@@ -112,6 +112,21 @@ def edge_pin(cell, layer, name, side, edge, along):
     return x, y
 
 
+def implants(cell, kind, x0, y0, x1, y1):
+    """Source and drain implant of a MOS over the box, and the low-Vt implant for an lvt kind."""
+    implant = "psdm" if kind.startswith("pfet") else "nsdm"
+    rect(cell, implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    if kind.endswith("lvt"):
+        rect(cell, "lvtn", x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18)
+
+
+def finger_row(x, l, count, end, gap):
+    """Left edges of count gate fingers from x, the contact columns between them, and the right edge."""
+    gates = [x + end + index * (l + gap) for index in range(count)]
+    columns = [x + end / 2] + [gate + l + gap / 2 for gate in gates[:-1]] + [gates[-1] + l + end / 2]
+    return gates, columns, gates[-1] + l + end
+
+
 class Mos:
     """Multi-finger MOS in a row of vertical fingers, left diffusion edge at x, bottom at y.
 
@@ -128,20 +143,13 @@ class Mos:
 
     def __init__(self, cell, x, y, kind, w, l, fingers, buses=True, bus_inset=0.55):
         self.kind, self.w, self.l, self.fingers = kind, w, l, fingers
-        pitch = l + self.GAP
-        self.gates = [x + self.END + index * pitch for index in range(fingers)]
-        self.columns = ([x + self.END / 2]
-                        + [gate + l + self.GAP / 2 for gate in self.gates[:-1]]
-                        + [self.gates[-1] + l + self.END / 2])
-        self.x0, self.x1 = x, self.gates[-1] + l + self.END
+        self.gates, self.columns, self.x1 = finger_row(x, l, fingers, self.END, self.GAP)
+        self.x0 = x
         self.y0, self.y1 = y, y + w
 
         # draw diffusion and implants
         rect(cell, "diff", self.x0, self.y0, self.x1, self.y1)
-        implant = "psdm" if kind.startswith("pfet") else "nsdm"
-        rect(cell, implant, self.x0 - 0.125, self.y0 - 0.125, self.x1 + 0.125, self.y1 + 0.125)
-        if kind.endswith("lvt"):
-            rect(cell, "lvtn", self.x0 - 0.18, self.y0 - 0.18, self.x1 + 0.18, self.y1 + 0.18)
+        implants(cell, kind, self.x0, self.y0, self.x1, self.y1)
 
         # draw the gate fingers and their bar
         bar_top = self.y0 - self.BAR
@@ -220,20 +228,13 @@ class Fingers:
 
     def __init__(self, cell, x, y, kind, w, l, owners, top=(), open=()):
         self.owners = list(owners)
-        pitch = l + self.GAP
-        self.gates = [x + self.END + index * pitch for index in range(len(owners))]
-        self.columns = ([x + self.END / 2]
-                        + [gate + l + self.GAP / 2 for gate in self.gates[:-1]]
-                        + [self.gates[-1] + l + self.END / 2])
-        self.x0, self.x1 = x, self.gates[-1] + l + self.END
+        self.gates, self.columns, self.x1 = finger_row(x, l, len(owners), self.END, self.GAP)
+        self.x0 = x
         self.y0, self.y1 = y, y + w
 
         # draw diffusion and implants
         rect(cell, "diff", self.x0, self.y0, self.x1, self.y1)
-        implant = "psdm" if kind.startswith("pfet") else "nsdm"
-        rect(cell, implant, self.x0 - 0.125, self.y0 - 0.125, self.x1 + 0.125, self.y1 + 0.125)
-        if kind.endswith("lvt"):
-            rect(cell, "lvtn", self.x0 - 0.18, self.y0 - 0.18, self.x1 + 0.18, self.y1 + 0.18)
+        implants(cell, kind, self.x0, self.y0, self.x1, self.y1)
 
         # draw the fingers down or up to their bars
         low = (self.y0 - self.BAR - self.BAR_HEIGHT, self.y0 - self.BAR)
@@ -331,10 +332,7 @@ class Column:
         self.x0, self.x1 = x - max(halves), x + max(halves)
 
         # implants around the strip
-        implant = "psdm" if kind.startswith("pfet") else "nsdm"
-        rect(cell, implant, self.x0 - 0.125, self.y0 - 0.125, self.x1 + 0.125, self.y1 + 0.125)
-        if kind.endswith("lvt"):
-            rect(cell, "lvtn", self.x0 - 0.18, self.y0 - 0.18, self.x1 + 0.18, self.y1 + 0.18)
+        implants(cell, kind, self.x0, self.y0, self.x1, self.y1)
 
     def _contact(self, cell, x, y, w):
         """Contact row across the strip, with li and a metal 1 pad."""
@@ -391,12 +389,9 @@ class MosRow:
                       for slot, length in zip(slots, lengths)]
 
         # draw each island's diffusion and implants
-        implant = "psdm" if kind.startswith("pfet") else "nsdm"
         for x0, x1 in islands:
             rect(cell, "diff", x0, self.y0, x1, self.y1)
-            rect(cell, implant, x0 - 0.125, self.y0 - 0.125, x1 + 0.125, self.y1 + 0.125)
-            if kind.endswith("lvt"):
-                rect(cell, "lvtn", x0 - 0.18, self.y0 - 0.18, x1 + 0.18, self.y1 + 0.18)
+            implants(cell, kind, x0, self.y0, x1, self.y1)
         self.islands = islands
 
         # draw the gate fingers and their bar

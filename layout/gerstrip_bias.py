@@ -220,11 +220,7 @@ def build():
 
     # route vth to the right edge
     wire(cell, "m2", [(level.bus["vth"][1], 4.25), (xms.at["vth"][0], 4.25)])
-    riser(cell, X_VTH, 4.25, VTH_Y)
-    wire(cell, "m2", [(X_VTH, VTH_Y), (VDD_X - 0.6, VTH_Y)])
-    riser(cell, VDD_X - 0.6, VTH_Y, VTH_Y, high="m3")
-    wire(cell, "m3", [(VDD_X - 0.6, VTH_Y), (RIGHT - 0.25, VTH_Y)])
-    edge_pin(cell, "m3", "vth", "right", RIGHT, VTH_Y)
+    right_pin(cell, "vth", X_VTH, 4.25, VTH_Y)
 
     # route pv
     riser(cell, X_PV, 4.25, mirror.gate[2], high="m1")
@@ -235,11 +231,7 @@ def build():
 
     # route c7, and ith to the right edge
     wire(cell, "m2", [(ithrs.at["c7"][0], 4.25), (xn8.at["c7"][0], 4.25)])
-    riser(cell, X_ITH, 2.85, ITH_Y)
-    wire(cell, "m2", [(X_ITH, ITH_Y), (VDD_X - 0.6, ITH_Y)])
-    riser(cell, VDD_X - 0.6, ITH_Y, ITH_Y, high="m3")
-    wire(cell, "m3", [(VDD_X - 0.6, ITH_Y), (RIGHT - 0.25, ITH_Y)])
-    edge_pin(cell, "m3", "ith", "right", RIGHT, ITH_Y)
+    right_pin(cell, "ith", X_ITH, 2.85, ITH_Y)
 
     # route vbnc
     rect(cell, "m1", xn8.gate[1], xn8.gate[2] - 0.145, xn5.at["vbnc"][0], xn8.gate[2] + 0.145)
@@ -384,6 +376,15 @@ def build():
     edge_pin(cell, "m2", "vdd", "left", 0.0, VDD_Y)
 
     return library
+
+
+def right_pin(cell, name, x, y0, y):
+    """Rise from a bus at y0 to y, then run on metal 2 and 3 to a pin on the right edge."""
+    riser(cell, x, y0, y)
+    wire(cell, "m2", [(x, y), (VDD_X - 0.6, y)])
+    riser(cell, VDD_X - 0.6, y, y, high="m3")
+    wire(cell, "m3", [(VDD_X - 0.6, y), (RIGHT - 0.25, y)])
+    edge_pin(cell, "m3", name, "right", RIGHT, y)
 
 
 if __name__ == "__main__":

@@ -147,12 +147,7 @@ def build():
             y = STAGE1_Y if net == "stage1" else STAGE2_Y
             wire(cell, "m1", [(x, loads.y1), (x, y)], 0.26)
             via(cell, x, y, "m1", "m2")
-    for net, y in load_bus.items():
-        wire(cell, "m2", [(loads.columns[0], y), (loads.columns[-1], y)], 0.3)
-    for head in loads.heads:
-        rect(cell, "m1", head[0], head[2] - 0.145, head[1], head[2] + 0.145)
-    tie_heads(cell, loads, loads.heads[:2], 1)
-    tie_heads(cell, loads, loads.heads[2:], len(loads.columns) - 2)
+    buses_and_dummies(cell, loads, load_bus)
     stage1_x = nets.index("stage1")
     wire(cell, "m2", [(loads.columns[stage1_x], STAGE1_Y), (STAGE1_X, STAGE1_Y)])
     wire(cell, "m2", [(loads.columns[nets.index("stage2")], STAGE2_Y), (STAGE2_X, STAGE2_Y)])
@@ -175,12 +170,7 @@ def build():
             pair_nets[index + 1] = "left" if owner == "in" else "right"
     for x, net in zip(pair.columns, pair_nets):
         via(cell, x, pair_bus[net], "m1", "m2")
-    for net, y in pair_bus.items():
-        wire(cell, "m2", [(pair.columns[0], y), (pair.columns[-1], y)], 0.3)
-    for head in pair.heads:
-        rect(cell, "m1", head[0], head[2] - 0.145, head[1], head[2] + 0.145)
-    tie_heads(cell, pair, pair.heads[:2], 1)
-    tie_heads(cell, pair, pair.heads[2:], len(pair.columns) - 2)
+    buses_and_dummies(cell, pair, pair_bus)
     for side in (-1, 1):
         x = pair.x0 - 0.53 if side < 0 else pair.x1 + 0.53
         tap(cell, "ntap", x - 0.17, pair.y0, x + 0.17, pair.y1)
@@ -362,6 +352,16 @@ def gate_head(cell, x, y0, y1):
     rect(cell, "li", x - 0.085, y0, x + 0.085, y1)
     cut_column(cell, "mcon", x, y0 + 0.05, y1 - 0.05, 0.17, 0.19, 0.03)
     rect(cell, "m1", x - 0.145, y0 + 0.02, x + 0.145, y1 - 0.02)
+
+
+def buses_and_dummies(cell, row, buses):
+    """Metal 2 buses across a finger row, and its end dummies' heads tied to their outer columns."""
+    for net, y in buses.items():
+        wire(cell, "m2", [(row.columns[0], y), (row.columns[-1], y)], 0.3)
+    for head in row.heads:
+        rect(cell, "m1", head[0], head[2] - 0.145, head[1], head[2] + 0.145)
+    tie_heads(cell, row, row.heads[:2], 1)
+    tie_heads(cell, row, row.heads[2:], len(row.columns) - 2)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Datasheet generator: area estimate and readers"""
+"""Datasheet generator: areas and readers"""
 
 import importlib.util
 import shutil
@@ -59,16 +59,14 @@ def test_missing_cell_fails(tmp_path):
         datasheet.cell_device_area("gerstrip_nothing", tmp_path)
 
 
-def test_estimate_scales_by_the_drawn_blocks():
-    ratio, areas = datasheet.estimate_areas({"drawn_a": 100.0, "drawn_b": 50.0, "other": 20.0},
-                                            {"drawn_a": 260.0, "drawn_b": 115.0})
-    assert ratio == pytest.approx(2.5)
-    assert areas == pytest.approx({"drawn_a": 260.0, "drawn_b": 115.0, "other": 50.0})
+def test_block_areas_are_the_drawn_ones():
+    areas = datasheet.block_areas(["block_a", "block_b"], {"block_b": 115.0, "block_a": 260.0, "macro": 900.0})
+    assert areas == {"block_a": 260.0, "block_b": 115.0}
 
 
-def test_estimate_without_a_drawn_block_fails():
-    with pytest.raises(DatasheetError, match="no device area for the drawn blocks"):
-        datasheet.estimate_areas({"other": 20.0}, {"drawn_a": 260.0})
+def test_block_without_a_drawing_fails():
+    with pytest.raises(DatasheetError, match="no drawn area for block_b"):
+        datasheet.block_areas(["block_a", "block_b"], {"block_a": 260.0})
 
 
 # values.csv

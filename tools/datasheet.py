@@ -32,8 +32,11 @@ DEFAULT_TRIM = Path("build/datasheet/trim")
 COMMAND = "make datasheet"
 
 CHANNEL = "gerstrip"
-CONFIGURATIONS = ("gerstrip", "gerstrip_crossings", "gerstrip_preamp", "gerstrip_integrator1",
-                  "gerstrip_baseline")
+CONFIGURATIONS = ("gerstrip", "gerstrip_crossings", "gerstrip_channel", "gerstrip_preamp",
+                  "gerstrip_integrator1", "gerstrip_integrator2", "gerstrip_baseline",
+                  "gerstrip_discriminator", "gerstrip_trimdac", "gerstrip_bias")
+MACRO = "gerstrip_channel"
+ARRAY = "gerstrip_array3"
 CELLS = ROOT / "cells"
 
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -556,14 +559,12 @@ def cell_device_area(cell, folder=CELLS):
     return device_area(read_subcircuits(path), cell, path)
 
 
-def estimate_areas(device_areas, drawn_areas):
-    """Areas of every block: drawn where drawn, else device area times the drawn blocks' ratio."""
-    missing = [cell for cell in drawn_areas if cell not in device_areas]
-    if missing or not drawn_areas:
-        raise DatasheetError(f"no device area for the drawn blocks {', '.join(missing) or '(none given)'}")
-    ratio = sum(drawn_areas.values()) / sum(device_areas[cell] for cell in drawn_areas)
-    areas = {cell: drawn_areas.get(cell, device * ratio) for cell, device in device_areas.items()}
-    return ratio, areas
+def block_areas(blocks, drawn_areas):
+    """Drawn area of every block, which must all be drawn."""
+    missing = [cell for cell in blocks if cell not in drawn_areas]
+    if missing:
+        raise DatasheetError(f"no drawn area for {', '.join(missing)}: every block must be drawn")
+    return {cell: drawn_areas[cell] for cell in blocks}
 
 
 # Channel curves
@@ -1066,8 +1067,9 @@ def conditions_section(configurations):
 
 
 def area_section(configurations, reports, folders):
-    device_areas = {cell: cell_device_area(cell) for cell in configurations[CHANNEL].cells}
-    drawn_areas, wiring, sources = {}, {}, {}
+    blocks = configurations[CHANNEL].cells
+    device_areas = {cell: cell_device_area(cell) for cell in blocks}
+    drawn_areas, sources = {}, {}
     for name, configuration in configurations.items():
         if configuration.kind != "analog":
             continue
@@ -1075,23 +1077,31 @@ def area_section(configurations, reports, folders):
             key = f"{cell}.area_um2"
             if key not in reports[name]["figures"]:
                 raise DatasheetError(f"{folders[name]}/report.json: no figure {key}")
+            if cell in sources and name != cell:
+                continue
             drawn_areas[cell] = float(reports[name]["figures"][key])
-            wiring[cell] = reports[name]["figures"].get(f"{cell}.wiring_fF")
             checks = reports[name]["checks"]
-            sources[cell] = (f"drawn, DRC {checks['drc']['status']}, LVS {checks['lvs']['status']}, "
+            sources[cell] = (f"DRC {checks['drc']['status']}, LVS {checks['lvs']['status']}, "
                              f"``signoff run signoff/{name}.toml``")
-    ratio, areas = estimate_areas(device_areas, drawn_areas)
-    progress(f"layout area is {ratio:.2f} times the device area of the drawn blocks")
+    areas = block_areas(blocks, drawn_areas)
+    for cell in (MACRO, ARRAY):
+        if cell not in drawn_areas:
+            raise DatasheetError(f"no drawn area for {cell}")
+    progress(f"the blocks fill {sum(areas.values()) / drawn_areas[MACRO]:.0%} of the macro")
 
     rows = []
-    for cell, device in device_areas.items():
-        extracted = f"{wiring[cell]:.0f}" if wiring.get(cell) is not None else ""
-        rows.append([f"``{cell}``", format_area(device), format_area(areas[cell]), extracted,
-                     sources.get(cell, f"estimate, {ratio:.2f} times the device area")])
-    rows.append(["channel", format_area(sum(device_areas.values())), format_area(sum(areas.values())), "",
-                 f"{format_area(sum(drawn_areas.values()))} um2 drawn, the rest estimated"])
-    return list_table("Area of one channel", ["Block", "Device area (um2)", "Area (um2)", "Wiring (fF)", "Source"],
-                      rows, widths=[22, 14, 12, 10, 42])
+    for cell in blocks:
+        rows.append([f"``{cell}``", format_area(device_areas[cell]), format_area(areas[cell]),
+                     f"{device_areas[cell] / areas[cell]:.0%}", sources[cell]])
+    rows.append(["blocks together", format_area(sum(device_areas.values())), format_area(sum(areas.values())),
+                 f"{sum(device_areas.values()) / sum(areas.values()):.0%}", ""])
+    rows.append([f"``{MACRO}``, one channel", format_area(sum(device_areas.values())),
+                 format_area(drawn_areas[MACRO]), f"{sum(device_areas.values()) / drawn_areas[MACRO]:.0%}",
+                 sources[MACRO]])
+    rows.append([f"``{ARRAY}``, three channels abutted", "", format_area(drawn_areas[ARRAY]), "",
+                 sources[ARRAY]])
+    return list_table("Drawn area", ["Cell", "Device area (um2)", "Drawn area (um2)", "Devices", "Source"],
+                      rows, widths=[24, 14, 14, 10, 38])
 
 
 def trim_section(channel_run, trim_folder):
