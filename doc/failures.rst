@@ -598,3 +598,26 @@ first assemblies of the seven drawn blocks.
 - The LEF check found ``out`` and ``trim3..0`` off their metal: the pin boxes were 0.5 um wide on
   0.3 um tracks, and the tracks ran 0.15 um past the macro's top edge. Each pin is now as wide as
   its wire, and every wire that leaves the macro stops at its edge.
+
+Discriminator silent at the hot crossing
+----------------------------------------
+
+With every block drawn, the three-strip bench at ff, 1.62 V, 105 C with res and cap high gave one
+pulse error: the hit channel's ``out`` never rose, although ``sh2`` fell 87.6 mV for 2 fC against
+a threshold of about 44 mV (``signoff sim signoff/gerstrip_crossings.toml xtalk``). With the
+discriminator as a schematic it fired. A probe of the same deck showed why: ``sh2`` rests near
+0.54 V there, so the lvt pair's sources sit only about 0.18 V above its gates, while the nfet load
+diodes held its drains at 0.67 to 0.70 V. The pair kept 20 to 36 mV across it (41 mV on the
+schematic), too little gain for the slower extracted second stage to reach the inverter's trip
+point. The crossing had no row on pulse errors, so the run did not fail.
+
+The loads and their half-size copies are now nfet_01v8_lvt at the same size, which lowers the
+drains by about 0.1 V. The pair keeps 64 to 114 mV at rest at that corner (hand-run probe of the
+``xtalk`` deck, schematic discriminator), and the extracted channel fires there. The crossing
+configuration has a row ``function_crossed`` on the bench's pulse errors.
+
+The faster switching moves the kick that the comparator puts back on ``sh2`` earlier on the flat
+top of the pulse, and the peaking time at ss, 1.98 V, -40 C with res and cap low fell from 18.125
+to 17.975 ns (18.725 ns with the discriminator as a schematic), under the project's 18 ns. The
+spread over the crossings is 1.654:1 against the 1.667:1 that 18 to 30 ns allows, so the row
+stands in ``signoff/pending`` until the peaking-time select is built.

@@ -19,7 +19,7 @@ PAIR_PATTERN = ["in" if index % 4 in (0, 3) else "ref" for index in range(26)]
 
 # Matched group: the loads and their half-size copies, 2 um fingers in pairs, the loads about the
 # middle as Lr Ll .. Ll Lr with the copies between them, two dummy fingers at each end.
-LOADS = ("nfet_01v8", 2, 2)
+LOADS = ("nfet_01v8_lvt", 2, 2)
 LOAD_PATTERN = ["loadr", "loadl", "copyl", "copyr", "loadl", "loadr"]
 
 # Matched group: the five mirror diodes and the ten sinks (six to ref, four to steer) in one row of

@@ -127,9 +127,9 @@ The rows and items that are not met or not built are listed with their reasons i
 | `in` | analog input | strip, positive charge, DC about 0.62 V at tt, 1 pF to `vss` inside |
 | `cal` | analog input | voltage step into 100 fF, 10 mV per fC |
 | `out` | CMOS output | high while the shaper is past threshold |
-| `trim3..trim0` | CMOS inputs | static trim code, 0 to 15; a higher code raises the threshold |
+| `trim3..trim0` | CMOS inputs | static trim code, 0 to 15; code 8 adds nothing and a higher code raises the threshold |
 | `iref` | current input | 10 uA into a diode-connected NMOS |
-| `ithr` | current input | global threshold current, 4.8 uA puts the trim range about 1.0 fC |
+| `ithr` | current input | global threshold current, 2.35 uA for 1.0 fC at trim code 8, 0 to 10.6 uA for about 0 to 4 fC |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 
 ## Commands
@@ -137,7 +137,7 @@ The rows and items that are not met or not built are listed with their reasons i
 ```
 make run      # simulate the three-strip channel at tt, print crosstalk, peaking time and pulse counts
 make check    # draw the layouts, install the Python packages in .venv, run the tests, run signoff on every configuration
-make layout   # draw the preamplifier, both integrators and the bias cell into build/gds with gdstk
+make layout   # draw the seven blocks, the channel macro, its LEF and the three-channel array with gdstk
 make pictures # render the layouts to doc/ with the klayout module
 ```
 
