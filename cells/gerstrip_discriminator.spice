@@ -54,13 +54,13 @@ XMin left sense tail tail sky130_fd_pr__pfet_01v8_lvt w=208 l=0.5 ad=60.32 as=60
 XMref right ref tail tail sky130_fd_pr__pfet_01v8_lvt w=208 l=0.5 ad=60.32 as=60.32 pd=416.58 ps=416.58 $ matched to XMin
 
 * load
-XMloadl left left vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt, so the drains sit about 0.1 V lower and the pair keeps 64 mV across it at ff, 1.62 V, 105 C; gm/ID below the pair's so its offset counts less
-XMloadr right right vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XMloadl
+XMloadl left left vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 0.94 uA per square at balance, near weak inversion, so the drains sit low enough that the pair keeps its Vds at ff, 1.62 V, 105 C; 64 um2 for matching
+XMloadr right right vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matched to XMloadl
 
 * second stage
 * Half-size copies of the load diodes feed a pfet mirror, so the stage needs no tail and each branch draws at most 15 uA.
-XMcopyl stage1 left vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of XMloadl
-XMcopyr stage2 right vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XMcopyl
+XMcopyl stage1 left vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ half of XMloadl
+XMcopyr stage2 right vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to XMcopyl
 XMmirror1 stage1 stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 7.5 uA at the edge, pfet_01v8 L 2 gm/ID 7 table point (1.27 uA/um); larger devices load stage2 and slow the edge
 XMmirror2 stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matched to XMmirror1
 

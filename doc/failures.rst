@@ -611,13 +611,18 @@ diodes held its drains at 0.67 to 0.70 V. The pair kept 20 to 36 mV across it (4
 schematic), too little gain for the slower extracted second stage to reach the inverter's trip
 point. The crossing had no row on pulse errors, so the run did not fail.
 
-The loads and their half-size copies are now nfet_01v8_lvt at the same size, which lowers the
-drains by about 0.1 V. The pair keeps 64 to 114 mV at rest at that corner (hand-run probe of the
-``xtalk`` deck, schematic discriminator), and the extracted channel fires there. The crossing
-configuration has a row ``function_crossed`` on the bench's pulse errors.
+The first fix made the 8/2 loads and their 4/2 copies nfet_01v8_lvt. The pair then kept 64 to
+114 mV at that corner and the channel fired, but ``.ci/run`` on a fresh clone failed the project row
+``threshold_spread_before_trim`` with 0.1048 fC against 0.10 (30 samples at tt), and the peaking
+time at the low crossing fell to 17.975 ns. Every change of a device's model redraws all 30
+samples, so the discriminator alone was run over 200 seeds (hand-run DC sweeps of ``in`` at tt, trip
+point at ``out`` = 0.9 V): 2.69 mV of trip spread with the 8/2 loads, 3.16 mV with them lvt, 2.42 mV
+with lvt 16/4 loads and 2.43 mV with nfet_01v8 32/2 loads. On the same bench at ff, 1.62 V, 105 C
+the pair kept 76 to 129 mV with the 8/2 loads, 166 to 233 mV with them lvt and 161 to 204 mV with
+32/2 loads.
 
-The faster switching moves the kick that the comparator puts back on ``sh2`` earlier on the flat
-top of the pulse, and the peaking time at ss, 1.98 V, -40 C with res and cap low fell from 18.125
-to 17.975 ns (18.725 ns with the discriminator as a schematic), under the project's 18 ns. The
-spread over the crossings is 1.654:1 against the 1.667:1 that 18 to 30 ns allows, so the row
-stands in ``signoff/pending`` until the peaking-time select is built.
+The loads are now nfet_01v8 32/2 and the copies 16/2, as four and two 8 um fingers in the same
+interdigitated row, which made the discriminator 6 um taller (73.0 um by 50.5 um). At the crossed
+corners the channel fires and the peaking time is 18.575 and 29.725 ns (``signoff sim
+signoff/gerstrip_crossings.toml xtalk``), and the crossing configuration has a row
+``function_crossed`` on the bench's pulse errors.

@@ -10,16 +10,16 @@ from devices import (Column, Fingers, Mos, Resistors, cut_column, label, rect, t
 CELL = "gerstrip_discriminator"
 
 WIDTH = 73.0
-HEIGHT = 44.5
+HEIGHT = 50.5
 
 # Matched group: the input pair, 26 fingers of 8 um each, interdigitated in pairs of fingers as
 # A B B A about the row's middle, with two dummy fingers at each end tied to the tail.
 PAIR = ("pfet_01v8_lvt", 8, 0.5)
 PAIR_PATTERN = ["in" if index % 4 in (0, 3) else "ref" for index in range(26)]
 
-# Matched group: the loads and their half-size copies, 2 um fingers in pairs, the loads about the
+# Matched group: the loads and their half-size copies, 8 um fingers in pairs, the loads about the
 # middle as Lr Ll .. Ll Lr with the copies between them, two dummy fingers at each end.
-LOADS = ("nfet_01v8_lvt", 2, 2)
+LOADS = ("nfet_01v8", 8, 2)
 LOAD_PATTERN = ["loadr", "loadl", "copyl", "copyr", "loadl", "loadr"]
 
 # Matched group: the five mirror diodes and the ten sinks (six to ref, four to steer) in one row of
@@ -43,11 +43,11 @@ SMALL_N_LVT = ("nfet_01v8_lvt", 1, 0.15, 1)
 
 RAIL_BOTTOM = 0.57
 RAIL_LOADS = 11.57
-RAIL_TOP = 43.17
+RAIL_TOP = 49.17
 
 # bus channel over the nfet band, metal 2
 BUS = {"mirror": 7.3, "ref": 7.9, "steer": 8.5, "vth": 9.1}
-STAGE1_Y, STAGE2_Y = 16.3, 16.9
+STAGE1_Y, STAGE2_Y = 22.3, 22.9
 OUT_Y = 12.0
 
 # metal 3 risers
@@ -161,8 +161,8 @@ def build():
     rect(cell, "m1", 55.3, RAIL_BOTTOM, 55.6, RAIL_LOADS + 0.145)
 
     # place the input pair in the tail well
-    pair = Fingers(cell, 10.0, 19.0, *PAIR, doubled(PAIR_PATTERN), top=("in",))
-    pair_bus = {"tail": 19.6, "left": 23.0, "right": 26.4}
+    pair = Fingers(cell, 10.0, 25.0, *PAIR, doubled(PAIR_PATTERN), top=("in",))
+    pair_bus = {"tail": 25.6, "left": 29.0, "right": 32.4}
     pair_nets = ["tail" if index % 2 == 0 or index in (1, len(pair.columns) - 2) else None
                  for index in range(len(pair.columns))]
     for index, owner in enumerate(pair.owners):
@@ -177,8 +177,8 @@ def build():
         column = pair.columns[0] if side < 0 else pair.columns[-1]
         for y in (pair.y0 + 1.5, (pair.y0 + pair.y1) / 2, pair.y1 - 1.5):
             rect(cell, "m1", min(x, column), y - 0.145, max(x, column), y + 0.145)
-    tap(cell, "ntap", pair.x0 - 0.7, 28.0, pair.x1 + 0.7, 28.34)
-    rect(cell, "nwell", pair.x0 - 1.1, 18.3, pair.x1 + 1.1, 28.6)
+    tap(cell, "ntap", pair.x0 - 0.7, 34.0, pair.x1 + 0.7, 34.34)
+    rect(cell, "nwell", pair.x0 - 1.1, 24.3, pair.x1 + 1.1, 34.6)
 
     # route the pair: ref bar down to the ref riser, sense bar to XRin, drains to the loads
     wire(cell, "m3", [(REF_X, 2.56), (REF_X, pair.bars["bottom"][2])])
@@ -193,17 +193,17 @@ def build():
         wire(cell, "m3", [(x, load_bus[net]), (x, pair_bus[net])])
 
     # place the inverters, nfets over a substrate rail and pfets in the vdd well
-    inv1n = Mos(cell, 1.5, 24.0, *SMALL_N_LVT, buses=False)
-    inv2n = Mos(cell, 4.0, 24.0, *SMALL_N, buses=False)
-    inv1p = Mos(cell, 1.5, 31.5, "pfet_01v8", 0.42, 0.15, 1, buses=False)
-    inv2p = Mos(cell, 4.0, 31.5, "pfet_01v8", 2.4, 0.15, 1, buses=False)
-    tap(cell, "ptap", 1.0, 22.6, 5.0, 22.94)
-    rect(cell, "m1", 0.9, RAIL_BOTTOM, 1.2, 22.77)
+    inv1n = Mos(cell, 1.5, 30.0, *SMALL_N_LVT, buses=False)
+    inv2n = Mos(cell, 4.0, 30.0, *SMALL_N, buses=False)
+    inv1p = Mos(cell, 1.5, 37.5, "pfet_01v8", 0.42, 0.15, 1, buses=False)
+    inv2p = Mos(cell, 4.0, 37.5, "pfet_01v8", 2.4, 0.15, 1, buses=False)
+    tap(cell, "ptap", 1.0, 28.6, 5.0, 28.94)
+    rect(cell, "m1", 0.9, RAIL_BOTTOM, 1.2, 28.77)
     for mos in (inv1n, inv2n):
         x = mos.columns[0]
         via(cell, x, mos.y0 + 0.2, "m1", "m2")
-        wire(cell, "m2", [(x, mos.y0 + 0.2), (x, 22.77)])
-        via(cell, x, 22.77, "m1", "m2")
+        wire(cell, "m2", [(x, mos.y0 + 0.2), (x, 28.77)])
+        via(cell, x, 28.77, "m1", "m2")
 
     # route stage2 to the first inverter's gates
     for mos in (inv1n, inv1p):
@@ -211,7 +211,7 @@ def build():
         rect(cell, "m1", gate_x0, bar_y - 0.145, STAGE2_X + 0.16, bar_y + 0.145)
         via(cell, STAGE2_X, bar_y, "m1", "m3")
     via(cell, STAGE2_X, STAGE2_Y, "m2", "m3")
-    wire(cell, "m3", [(STAGE2_X, STAGE2_Y), (STAGE2_X, 35.5)])
+    wire(cell, "m3", [(STAGE2_X, STAGE2_Y), (STAGE2_X, 41.5)])
 
     # route buffer: first inverter's drains, second inverter's gates, XMkeep's gate
     for mos in (inv1n, inv1p):
@@ -221,8 +221,8 @@ def build():
         gate_x0, gate_x1, bar_y = mos.gate
         rect(cell, "m1", BUFFER_X - 0.16, bar_y - 0.145, gate_x1, bar_y + 0.145)
         via(cell, BUFFER_X, bar_y, "m1", "m3")
-    wire(cell, "m2", [(inv1n.columns[1], 27.0), (BUFFER_X, 27.0)])
-    via(cell, BUFFER_X, 27.0, "m2", "m3")
+    wire(cell, "m2", [(inv1n.columns[1], 33.0), (BUFFER_X, 33.0)])
+    via(cell, BUFFER_X, 33.0, "m2", "m3")
     via(cell, BUFFER_X, keep.gate[2], "m1", "m3")
     wire(cell, "m3", [(BUFFER_X, keep.gate[2]), (BUFFER_X, inv2p.gate[2])])
 
@@ -240,10 +240,10 @@ def build():
     label(cell, "m2", 0.25, OUT_Y, "out")
 
     # place the top row in the vdd well: tails, second-stage mirror, threshold current mirror
-    tails = Mos(cell, 6.5, 33.0, *TAIL)
-    mirror = Fingers(cell, 16.0, 33.0, *MIRROR_P, ["mirror2", "mirror1", "mirror1", "mirror2"])
-    sense = Fingers(cell, 28.0, 32.0, *SENSE, [name for name in SENSE_PATTERN for _ in range(2)])
-    rect(cell, "nwell", 1.0, 30.2, sense.x1 + 0.6, 43.7)
+    tails = Mos(cell, 6.5, 39.0, *TAIL)
+    mirror = Fingers(cell, 16.0, 39.0, *MIRROR_P, ["mirror2", "mirror1", "mirror1", "mirror2"])
+    sense = Fingers(cell, 28.0, 38.0, *SENSE, [name for name in SENSE_PATTERN for _ in range(2)])
+    rect(cell, "nwell", 1.0, 36.2, sense.x1 + 0.6, 49.7)
     tap(cell, "ntap", 1.4, RAIL_TOP - 0.17, sense.x1 + 0.2, RAIL_TOP + 0.17)
     rect(cell, "m1", 0.0, RAIL_TOP - 0.27, WIDTH, HEIGHT)
 
@@ -281,7 +281,7 @@ def build():
     rect(cell, "m1", x - 0.13, mirror_bar[2] - 0.145, x + 0.13, mirror.y0)
 
     # route stage2 on to the mirror's outer drains
-    stage2_y = 35.5
+    stage2_y = 41.5
     via(cell, STAGE2_X, stage2_y, "m2", "m3")
     wire(cell, "m2", [(STAGE2_X, stage2_y), (mirror.columns[4], stage2_y)])
     for index in (0, 4):
@@ -289,7 +289,7 @@ def build():
 
     # route the threshold current mirror: ith diodes, and ith, vth and mirror out to the right
     sense_bar = sense.bars["bottom"]
-    sense_bus = {"ith": 33.0, "vth": 35.0, "mirror": 37.0}
+    sense_bus = {"ith": 39.0, "vth": 41.0, "mirror": 43.0}
     sense_nets = ["vdd", "vth", "vdd", "ith", "vdd", "mirror", "vdd", "ith", "vdd", "vth", "vdd"]
     for x, net in zip(sense.columns, sense_nets):
         if net == "ith":
