@@ -5,8 +5,8 @@ gerstrip pulses per hit with input noise
 Vdd vdd 0 {vdd}
 Iref_hit vdd iref_hit 10u
 Iref_quiet vdd iref_quiet 10u
-Ithr_hit vdd ithr_hit 2.35u
-Ithr_quiet vdd ithr_quiet 2.35u
+Ithr_hit vdd ithr_hit 2.0u
+Ithr_quiet vdd ithr_quiet 2.0u
 Vhigh high 0 {vdd}
 Rt3 high t3 1k
 Rt2 t2 0 1k

@@ -210,11 +210,14 @@ block drawn and extracted, each from the bench named in its row.
    * - H1
      - Review of the changed plan: at ff, 1.62 V, 105 C the discriminator's lvt pair keeps only 23 to
        34 mV across it, so the trip moves 7.5 mV (about 0.15 fC) from the programmed threshold
-       (review's own DC run).
-     - threshold drifts about 2 codes from a room-temperature trim
-     - None yet: a pair whose source sits higher above its loads is the fix proposed.
-     - Open (``discriminator_pair_hot`` in ``signoff/pending``); ``threshold`` prints the untrimmed
-       threshold at code 8 at every locked corner (1.00 to 1.05 fC since T1)
+       (review's own DC run). Drawn, the discriminator did not fire at all there with res and cap
+       high.
+     - threshold drifts about 2 codes from a room-temperature trim; no pulse at the hot crossing
+     - The loads and their copies are 32/2 and 16/2 (were 8/2 and 4/2), which lowers the pair's
+       drains; the drift at that corner has not been run again.
+     - Partly open (``discriminator_pair_hot`` in ``signoff/pending``); row ``function_crossed`` of
+       ``signoff/gerstrip_crossings.toml``; ``threshold`` prints the untrimmed threshold at code 8
+       at every locked corner
    * - L1
      - The drawn preamplifier couples 12.3 fF from ``fb`` to ``in``, 5 % on top of Cf, and the drawn
        blocks add about 0.8 ns of peaking time.
@@ -253,7 +256,8 @@ block drawn and extracted, each from the bench named in its row.
      - threshold range too narrow for the shared DAC
      - The trim is signed about code 8 (eight fixed units against the code's units, returned to
        ``ith`` through a pfet mirror), the units are a quarter of their old current, and Rth is
-       17.7 kOhm, so Ithr alone sets the threshold at code 8: 2.35 uA for 1.0 fC.
+       17.7 kOhm, so Ithr alone sets the threshold at code 8: 2.35 uA for 1.0 fC with the
+       discriminator a schematic, 2.0 uA with every block drawn.
      - ``threshold --at ithr=0,2.65u,10.6u`` at tt: 0.08, 1.11 and 4.03 fC; ``headroom`` adds Ithr
        10.6 uA at code 15 at every corner; ``trim``, 30 samples
    * - R13

@@ -626,3 +626,10 @@ interdigitated row, which made the discriminator 6 um taller (73.0 um by 50.5 um
 corners the channel fires and the peaking time is 18.575 and 29.725 ns (``signoff sim
 signoff/gerstrip_crossings.toml xtalk``), and the crossing configuration has a row
 ``function_crossed`` on the bench's pulse errors.
+
+The larger loads slow the first stage, so the comparator needs more overdrive within the pulse. At
+code 8 and Ithr 2.35 uA the threshold rose from 1.04 to 1.15 fC at tt (row ``threshold_code8`` of
+``.ci/run`` on a fresh clone, 1.14 to 1.17 fC over the corners), while the discriminator's DC trip
+point stayed within 0.4 mV on average (the 200-seed runs above). Ithr of 1.95, 2.0 and 2.05 uA gives
+0.984, 1.004 and 1.024 fC (``signoff sim signoff/gerstrip.toml threshold --at``, tt), so every
+bench now drives 2.0 uA. Ithr of 0, 2.65 and 10.6 uA gives 0.129, 1.255 and 4.190 fC.

@@ -24,7 +24,7 @@ DEVICES = [
 ]
 
 # Ithr for 1 fC at code 8, and for 4 fC, where the sense diode's overdrive leaves the DAC the least room
-CASES = (("ithr_1fc", "2.35u"), ("ithr_4fc", "10.6u"))
+CASES = (("ithr_1fc", "2.0u"), ("ithr_4fc", "10.6u"))
 
 BENCH = """
 .include {root}/cells/gerstrip_channel.spice

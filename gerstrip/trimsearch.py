@@ -16,7 +16,7 @@ STEPS = 8
 VOLTS_PER_FC = 0.01  # 100 fF calibration capacitor
 
 # Ithr for 1.0 fC at code 8 at tt; a run with --at ithr=AMPS sets another
-ITHR = "2.35u"
+ITHR = "2.0u"
 ITHR_VALUE = re.compile(r"^\d+(\.\d*)?([eE][-+]?\d+)?[munp]?$")
 
 # The threshold bench also runs from Ithr 0 to 4 fC, so it brackets wider, from a small negative charge that
@@ -100,7 +100,7 @@ def ithr():
     """Threshold current of the run, from --at ithr=AMPS or the nominal."""
     value = os.environ.get("SIGNOFF_ITHR", ITHR).strip()
     if not ITHR_VALUE.match(value):
-        raise ValueError(f"Ithr {value!r} is not a current such as 2.35u")
+        raise ValueError(f"Ithr {value!r} is not a current such as 2.0u")
     return value
 
 

@@ -53,7 +53,7 @@ def test_unknown_or_unmatched_devices_fail():
 
 
 NAMES = [("xpre.xm1", "m.x1.xpre.x2.mnfet"), ("xpre.xml", "m.x1.xpre.x0.mpfet")]
-ONE_CASE = (("ithr_1fc", "2.35u"),)
+ONE_CASE = (("ithr_1fc", "2.0u"),)
 
 
 def test_margins_are_read_and_a_missing_one_fails():
@@ -67,7 +67,7 @@ def test_margins_are_read_and_a_missing_one_fails():
 
 def test_both_threshold_cases_are_run_and_read():
     # Ithr for 1 fC and for 4 fC at code 8, each at trim code 15
-    assert [current for _, current in CASES] == ["2.35u", "10.6u"]
+    assert [current for _, current in CASES] == ["2.0u", "10.6u"]
     deck = control(NAMES)
     alters = [deck.index(f"alter ithr dc = {current}\nop\n") for _, current in CASES]
     assert alters == sorted(alters)
