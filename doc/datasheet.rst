@@ -54,7 +54,7 @@ Pins
      - 10 uA into a diode-connected NMOS
    * - ``ithr``
      - current input
-     - global threshold current, 2.35 uA for 1.0 fC at code 8, 0 to 10.6 uA for about 0 to 4 fC
+     - global threshold current, 2.0 uA for 1.0 fC at code 8, 0 to 10.6 uA for about 0.1 to 4.2 fC
    * - ``vdd``, ``vss``
      - supply
      - 1.62 to 1.98 V
@@ -76,10 +76,10 @@ Using the channel
 -----------------
 
 Bias and threshold
-   Drive ``iref`` with 10 uA and ``ithr`` with 2.35 uA for a threshold of 1.0 fC. The bias cell
+   Drive ``iref`` with 10 uA and ``ithr`` with 2.0 uA for a threshold of 1.0 fC. The bias cell
    mirrors both currents and filters every line that it sends to an amplifier below 100 kHz.
    ``ithr`` is global, so it moves the threshold of every channel that it feeds. At code 8 the
-   threshold follows ``ithr`` alone, from about 0.1 fC with no current to 4.0 fC at 10.6 uA
+   threshold follows ``ithr`` alone, from 0.13 fC with no current to 4.19 fC at 10.6 uA
    (tt, 27 C).
 
 Trim code

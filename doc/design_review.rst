@@ -275,7 +275,7 @@ block drawn and extracted, each from the bench named in its row.
      - ENC read 2.8 % low
      - The noise bench is the three-strip sensor with both neighbours as whole channels, and keeps
        its figure ``enc_e``.
-     - ``noise`` at ss_hot and tt: 2034 e and 1743 e with every block drawn and the macro's wire
+     - ``noise`` at ss_hot and tt: 2035 e and 1749 e with every block drawn and the macro's wire
        loads (``signoff run signoff/gerstrip.toml``)
    * - R15
      - On the extracted core the noise ranking named fingers ("x1.xint1.x26.x0 7.45 %"), so no
@@ -283,7 +283,7 @@ block drawn and extracted, each from the bench named in its row.
      - noise work blind
      - The ranking groups extracted devices back to their schematic devices by their nets, sums
        their fingers and prints the five largest under their names in ``cells/``.
-     - ``noise``, whose printout at ss_hot starts "xh.xpre.XM1 37.53 %, xh.xint1.XRC 14.54 %";
+     - ``noise``, whose printout at ss_hot starts "xh.xpre.XM1 37.47 %, xh.xint1.XRC 14.57 %";
        ``tests/test_noiseshare.py``
    * - R16
      - ``gerstrip_trimdac`` had a port ``vbnc`` and ``gerstrip_discriminator`` a port ``vbn`` that

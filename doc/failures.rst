@@ -633,3 +633,19 @@ code 8 and Ithr 2.35 uA the threshold rose from 1.04 to 1.15 fC at tt (row ``thr
 point stayed within 0.4 mV on average (the 200-seed runs above). Ithr of 1.95, 2.0 and 2.05 uA gives
 0.984, 1.004 and 1.024 fC (``signoff sim signoff/gerstrip.toml threshold --at``, tt), so every
 bench now drives 2.0 uA. Ithr of 0, 2.65 and 10.6 uA gives 0.129, 1.255 and 4.190 fC.
+At 2.0 uA the crossed peaking times are 18.68 and 29.73 ns, and the threshold at code 8 reads 0.98
+to 1.03 fC over the locked corners (``.ci/run`` on a fresh clone).
+
+Crosstalk at ff_cold moves with the operating point
+---------------------------------------------------
+
+In fresh-clone runs of ``.ci/run`` the crosstalk row at ff_cold read 9.95 % on the landed core,
+then 9.94 % with every block drawn (lvt discriminator loads), 9.13 % with 32/2 loads and Ithr
+2.35 uA and 8.11 % with Ithr 2.0 uA, while the other corners moved by less than 0.05 points, and the array extracted whole reads 9.10 % there. At ff_cold the
+neighbours' ``sh2`` are still settling when the bench's hit comes at 50 ns, and the measurement
+takes each trace's baseline as its mean before the hit, so any change of the channels' operating
+point moves the excursion that it reads. In the two discriminator runs the neighbour's lowest point
+moved from 9.11 to 8.76 mV below its level at 49 ns while the hit's peak stayed at 94 mV (hand
+analysis of the runs' waveforms). The model row follows (1.45 pp at ff_cold). A later hit would
+lengthen the bench at every corner, so the item stands in ``signoff/pending`` as
+``xtalk_settling``.

@@ -28,97 +28,88 @@ hysteresis that tracks the threshold.
 
 ## Results
 
-The preamplifier and both integrators are drawn (`layout/`, pictures in `doc/`), and every channel
-bench simulates their netlists extracted by Magic, with the other four blocks as schematics with
-estimated wire loads. The table below was made before integrator2 was drawn, with the preamplifier
-and integrator1 extracted and integrator1's pins still inside the block. The "Extracted core" column comes from one run of `make check` (`.ci/run` in a fresh
-clone) on commit 274f65f, whose circuits, benches and model are those of this commit. Note that signoff labels these figures "on the schematic", because five blocks
-are still schematics; its notes list which blocks were extracted. The "Schematic" column comes from
-`signoff sim signoff/gerstrip.toml BENCH --schematic` on the same netlists, for the benches that the
-drawn blocks touch most. The "Model" figures come from the Python model (`gerstrip/model.py`), fitted
-at each corner by the `model` bench to an AC run of the extracted preamplifier and integrators.
+Every block is drawn (`layout/`, pictures in `doc/`), and the channel is a macro 100.0 um wide and
+534.6 um long (53 459 um2) that abuts its neighbours on both long edges, where they share the `vdd`
+and `vss` rails. Every channel bench simulates all seven blocks from their netlists extracted by
+Magic, with the wiring between blocks as capacitance read from the macro's extraction
+(`tools/wireloads.py`). Crosstalk also runs on three abutted channels extracted whole
+(`gerstrip_array3`), with the wiring between blocks and between neighbours. The figures below come
+from one run of `.ci/run` on a fresh clone with an empty HOME on commit 9fc1aec, which took 37 min
+24 s on 8 cores with the configurations three at a time. The "Model" figures come from the Python
+model (`gerstrip/model.py`), fitted at each corner by the `model` bench to an AC run of the
+extracted preamplifier and integrators.
 
-| Row | Limit | Extracted core, worst (corner) | Schematic, worst | Status |
-|---|---|---|---|---|
-| Crosstalk, 2 fC | at most 15 % | 9.95 % (ff_cold), 8.70 % at tt | 9.66 % (ff_cold) | met |
-| Crosstalk, stretch | at most 8 % | 9.95 % | 9.66 % | missed (stretch) |
-| Peaking time from the charge centroid | 18 to 30 ns | 19.98 to 27.88 ns, 23.43 ns at tt | 19.38 to 27.23 ns | met |
-| Pulse errors, three strips, 2 fC | 0 | 0 at every corner | 0 | met |
-| Wrong responses, whole-channel sequence | 0 | 0 (tt) | not run | met |
-| Preamplifier phase margin, sensor load | at least 50 deg | 101.1 deg (ss_hot) | 98.4 deg | met |
-| Integrator1 phase margin | at least 50 deg | 72.6 deg (ss_hot) | 73.6 deg | met |
-| Integrator2 phase margin | at least 50 deg | 65.5 deg (ss_hot) | 65.5 deg | met |
-| Baseline holder phase margin | at least 50 deg | 78.9 deg (ff_cold) | 79.2 deg | met |
-| ENC (.noise estimate) | at most 2200 e at ss_hot | 1961 e | 1959 e | met |
-| ENC, stretch | at most 1500 e at tt | 1686 e | not run | missed (stretch) |
-| Linearity 0.5 to 8 fC | within 5 % at ss_cold | 1.32 % | not run | met |
-| Threshold spread after trim (30 samples, tt) | at most 0.07 fC rms | 0.020 fC | not run | met |
-| Trim code needed (30 samples, tt) | -0.5 to 15.5 | 5.08 to 10.56 | not run | met |
-| Threshold spread before trim (30 samples, tt) | reported; project row at most 0.10 fC | 0.080 fC | not run | met |
-| Supply current, one channel | at most 1.5 mA at tt | 1.448 mA | not run | met |
-| Model crosstalk against transistors | within 3 pp | 0.11 pp (tt), model against the extracted core | not run | met |
-| Preamplifier open-input margin (project) | at least 50 deg | 55.2 deg (ss_hot) | 54.9 deg | met |
-| Preamplifier Kv (project) | at least 150 | 168.4 (ff_cold) | 169.0 | met |
-| Preamplifier gain-bandwidth in the crosstalk band (project, model fit) | at least 3.5 GHz | 4.07 GHz (ss_hot), model fit | not run | met |
-| Least headroom, trim code 15 (project) | at least 100 mV | 102 mV (ss_cold) | not run | met |
-| Baseline move on a code step (project) | under 1 mV | 0.14 mV (ss_hot) | not run | met |
-| Wrong responses after power-up (project) | 0 | 0 at every corner | not run | met |
-| Settling after power-up (project, stretch) | at most 50 us | 59.0 us (ss_hot), 29 to 41 us elsewhere | not run | missed (stretch) |
-| Hits with a second pulse under noise (project) | 0 | 0 at every corner | not run | met |
-| Threshold at code 8, untrimmed (project, reported) | none | 1.00 to 1.07 fC | not run | reported |
-
-The datasheet (`doc/datasheet.rst`) gives every row at every corner with its view and run, the area
-and the main curves, and `make datasheet` regenerates its tables and plots from finished sign-off runs.
-
-At the crossed corners (`signoff/gerstrip_crossings.toml`, extracted core, same run), the peaking
-time is 29.53 ns with fast transistors and slow passives at 1.62 V and 105 C, and 18.23 ns with slow
-transistors and fast passives at 1.98 V and -40 C. Crosstalk is 10.03 % and 7.51 %, the least loop
-margin 54.6 deg (open input), the holder's margin at least 79.5 deg, and the least headroom 125.5 mV.
-Every crossed row is met, but the low crossing keeps only 0.2 ns of peaking margin, so the
-peaking-time select is still listed.
-
-The drawn blocks pass their own configurations (SIGNOFF PASS, zero DRC errors, LVS match). The
-preamplifier and the holder keep to the channel macro's rules for a block: at most 78 um wide, so
-that the 100 um column keeps room for rails and channels, with every pin at the edge that faces its
-wiring. Integrator1 is 77.6 um wide, but its pins are still inside the block.
-
-| Block | Area | Loop margin, extracted, worst corner |
-|---|---|---|
-| `gerstrip_preamp` | 6519 um2 | 101.1 deg (ss_hot), sensor load |
-| `gerstrip_integrator1` | 3999 um2 | 71.5 deg (ss_hot), driven by the preamplifier, loaded by integrator2 |
-| `gerstrip_integrator2` | 2907 um2 | 62.2 deg (ss_hot), driven by integrator1, loaded by the discriminator |
-| `gerstrip_bias` | 8154 um2 | no loop; 1.449 mA of channel supply current at tt with the bias cell drawn |
-
-The integrators' figures come from `signoff run` of their own configurations after integrator2 was
-drawn and integrator1's pins were brought to its edges (before: integrator1 72.6 deg, integrator2
-65.5 deg on its schematic). With both integrators drawn, `signoff sim` of the `xtalk` bench gives
-the figures below. The other rows have not been run again since integrator2 was drawn.
-
-| Corner | Crosstalk | Peaking time | Before, integrator2 as a schematic |
+| Row | Limit | Every block extracted, worst (corner) | Status |
 |---|---|---|---|
-| tt | 8.70 % | 23.58 ns | 8.70 %, 23.43 ns |
-| ss_hot | 8.41 % | 28.03 ns | not run |
-| ss_cold | 8.36 % | 26.08 ns | not run |
-| ff_cold | 10.01 % | 20.08 ns | not run |
-| ff, 1.62 V, 105 C, res and cap high (crossed) | 10.03 % | 29.68 ns | 10.03 %, 29.53 ns |
-| ss, 1.98 V, -40 C, res and cap low (crossed) | 8.09 % | 18.33 ns | 7.51 %, 18.23 ns |
+| Crosstalk, 2 fC | at most 15 % | 8.11 to 8.74 %, 8.74 % (tt) | met |
+| Crosstalk on the array extracted whole | at most 15 % | 8.38 to 9.10 %, 9.10 % (ff_cold) | met |
+| Crosstalk, stretch | at most 8 % | 8.74 % (tt) | missed (stretch) |
+| Peaking time from the charge centroid | 18 to 30 ns | 20.78 to 27.48 ns, 23.68 ns at tt | met |
+| Pulse errors, three strips, 2 fC | 0 | 0 at every corner | met |
+| Wrong responses, whole-channel sequence | 0 | 0 (tt) | met |
+| Preamplifier phase margin, sensor load | at least 50 deg | 101.1 deg (ss_hot) | met |
+| Integrator1 phase margin | at least 50 deg | 68.8 deg (ss_cold) | met |
+| Integrator2 phase margin | at least 50 deg | 60.7 deg (ss_hot) | met |
+| Baseline holder phase margin | at least 50 deg | 78.4 deg (ff_cold) | met |
+| ENC (.noise estimate, three-strip sensor) | at most 2200 e at ss_hot | 2035 e | met |
+| ENC, stretch | at most 1500 e at tt | 1749 e | missed (stretch) |
+| Linearity 0.5 to 8 fC | within 5 % at ss_cold | 1.37 % | met |
+| Threshold spread after trim (30 samples, tt) | at most 0.07 fC rms | 0.021 fC | met |
+| Trim code needed (30 samples, tt) | -0.5 to 15.5 | 5.49 to 10.03 | met |
+| Threshold spread before trim (30 samples, tt) | reported; project row at most 0.10 fC | 0.081 fC | met |
+| Supply current, one channel | at most 1.5 mA at tt | 1.430 mA | met |
+| Model crosstalk against transistors | within 3 pp | 1.45 pp (ff_cold), 0.42 pp at tt | met |
+| Coupling from `out` or a trim line to any `in`, `sh1`, `sh2` (array, project) | at most 0.01 fF | 0.0067 fF, `out_0` to channel 0's `sh2` | met |
+| Coupling from an analog net to a neighbour's `in`, `sh1`, `sh2` (array, project) | at most 0.5 fF | none written; the extraction writes couplings down to 0.0010 fF | met |
+| Preamplifier open-input margin (project) | at least 50 deg | 55.8 deg (ss_hot) | met |
+| Preamplifier Kv (project) | at least 150 | 170.5 (ff_cold) | met |
+| Preamplifier gain-bandwidth in the crosstalk band (project, model fit) | at least 3.5 GHz | 4.10 GHz (ss_hot) | met |
+| Least headroom, trim code 15, Ithr for 1 and 4 fC (project) | at least 100 mV | 102 mV (ss_cold) | met |
+| Baseline move on a code step (project) | under 1 mV | 0.030 mV (ss_hot) | met |
+| Wrong responses after power-up (project) | 0 | 0 at every corner | met |
+| Settling after power-up (project, stretch) | at most 50 us | 60.0 us (ss_hot), 30 to 42 us elsewhere | missed (stretch) |
+| Hits with a second pulse under noise (project) | 0 | 0 at every corner | met |
+| Threshold at code 8, Ithr 2.0 uA, untrimmed (project, reported) | none | 0.98 to 1.03 fC | reported |
 
-The rise at the low crossing comes from drawing integrator2, because integrator1's new routing
-alone leaves 7.51 % and 18.23 ns there. At the crossed corners the `loop` bench gives integrator2
-67.2 and 59.4 deg and integrator1 74.4 and 69.9 deg.
+At the crossed corners (`signoff/gerstrip_crossings.toml`, same run) the peaking time is 29.73 ns
+with fast transistors and slow passives at 1.62 V and 105 C and 18.68 ns with slow transistors and
+fast passives at 1.98 V and -40 C, crosstalk is 10.02 % and 8.12 %, the channel fires on the hit at
+both, the least loop margin is 55.2 deg (open input) and the least headroom 110.1 mV. The fast side
+keeps only 0.27 ns of peaking margin, so the peaking-time select is still listed.
 
-Both integrators keep the pins on their edges for the channel column: the bias inputs, one `vdd`
-and one `vss` pin on the left edge, and `vdd` and `vss` rails that also reach the right edge.
+The datasheet (`doc/datasheet.rst`) gives every row at every corner with its view and run, the
+areas and the main curves, and `make datasheet` regenerates its tables and plots from finished
+sign-off runs.
 
-| Block | Box (um) | Bottom edge | Top edge | Right edge |
-|---|---|---|---|---|
-| `gerstrip_integrator1` | -34.7 1.0 42.8 52.6 | `in` (metal 2) | `hold` (metal 3) | `out` (metal 3), `fb` (metal 2) |
-| `gerstrip_integrator2` | -13.54 1.0 42.8 52.6 | none | `out` (metal 3), `fb` (metal 2) | `in` (metal 2) |
-| `gerstrip_bias` | 0 0 77.0 105.9 | `vbnt` (metal 2) | `iref`, `ithr`, `cal` (metal 3) | `inj`, `ith`, `vth` (metal 3) |
+### The macro
 
-The rows and items that are not met or not built are listed with their reasons in
-`signoff/pending`, which `make check` prints at its end. The whole of `.ci/run` took 12 min 45 s on
-8 cores, of which the channel's specification run took 9 min 31 s and its faults 1 min 17 s.
+The blocks sit in signal order in one column between the shared rails, `in` at the bond end at
+the bottom and `out`, `trim3..0`, `cal`, `iref` and `ithr` at the top. The bias lines run down a
+channel on the left, behind a grounded shield from `out` and the trim lines, and `sh1`, `sh2`, `ith`,
+`vth` and the calibration line run on the right, the calibration line between grounded shields.
+A substrate tap row runs under each rail. `layout/gerstrip_channel.py` also writes the LEF
+abstract (`build/lef/gerstrip_channel.lef`) and the three-channel array, the middle channel mirrored.
+
+| Block | Width x length (um) | Drawn area (um2) | Own configuration, worst |
+|---|---|---|---|
+| `gerstrip_preamp` | 66.1 x 101.3 | 6696 | 101.1 deg (ss_hot), sensor load |
+| `gerstrip_integrator1` | 77.5 x 51.6 | 3999 | 69.0 deg (ss_hot) |
+| `gerstrip_baseline` | 77.0 x 91.8 | 7066 | 78.9 deg (ff_cold) |
+| `gerstrip_integrator2` | 56.3 x 51.6 | 2907 | 62.2 deg (ss_hot) |
+| `gerstrip_discriminator` | 73.0 x 50.5 | 3687 | no pulse error at any corner |
+| `gerstrip_trimdac` | 58.2 x 29.9 | 1742 | no pulse error at any corner |
+| `gerstrip_bias` | 77.0 x 105.9 | 8154 | 1.425 mA of channel supply current (tt) |
+| `gerstrip_channel` | 100.0 x 534.6 | 53 459 | crosstalk and coupling rows above |
+| `gerstrip_array3` | 300.0 x 534.6 | 160 377 | |
+
+The blocks fill 64 % of the macro. In the same run the array's extraction took 52 s, and its
+transient 4 min 43 s to 6 min 20 s a corner (ff_cold the longest), beside two other configurations
+on the 8 cores; run alone (`signoff run signoff/gerstrip_channel.toml`, 6 cores) the transients took
+1 min 45 s to 2 min 24 s. The whole configuration took 8 min 2 s. The longest
+configuration is `signoff/gerstrip.toml` (35 min 11 s), whose trim bench simulates 30 mismatch
+samples of about 40 transients each on the extracted channel. The extracted channel holds 701
+devices against about 200 in the schematics, because each finger and dummy is a device, so each
+transient takes about 3.7 s.
 
 ## Pins
 
@@ -129,7 +120,7 @@ The rows and items that are not met or not built are listed with their reasons i
 | `out` | CMOS output | high while the shaper is past threshold |
 | `trim3..trim0` | CMOS inputs | static trim code, 0 to 15; code 8 adds nothing and a higher code raises the threshold |
 | `iref` | current input | 10 uA into a diode-connected NMOS |
-| `ithr` | current input | global threshold current, 2.35 uA for 1.0 fC at trim code 8, 0 to 10.6 uA for about 0 to 4 fC |
+| `ithr` | current input | global threshold current, 2.0 uA for 1.0 fC at trim code 8, 0 to 10.6 uA for about 0.1 to 4.2 fC |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 
 ## Commands
@@ -160,12 +151,22 @@ runs every bench of `signoff/gerstrip.toml` at the corners and mismatch samples 
 specification and holds each figure to its limit. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
 
-`signoff/gerstrip.limits.toml` is a locked copy of the specification's rows and corners and is never
-edited here. `signoff/gerstrip_crossings.toml` holds the project's own rows at two corners that cross
-the passives against the transistors. `signoff/gerstrip_preamp.toml`,
-`signoff/gerstrip_integrator1.toml` and `signoff/gerstrip_integrator2.toml` sign off the drawn blocks (DRC, LVS, extraction and their loop
-margin). `signoff/gerstrip_bias.toml` signs off the bias cell the same way, with the channel's supply
-current as its row.
+The `*.limits.toml` files are locked copies of the specification's rows and corners and are never
+edited here. Each configuration includes its own:
+
+| Configuration | Kind | What it signs off |
+|---|---|---|
+| `signoff/gerstrip.toml` | models | every channel row at the four corners, every block extracted, and the model |
+| `signoff/gerstrip_crossings.toml` | models | the project's rows at two corners that cross the passives against the transistors |
+| `signoff/gerstrip_channel.toml` | analog | the macro and the three-channel array: DRC, LVS, LEF, crosstalk on the array extracted whole, and the coupling rows |
+| `signoff/gerstrip_preamp.toml`, `signoff/gerstrip_integrator1.toml`, `signoff/gerstrip_integrator2.toml`, `signoff/gerstrip_baseline.toml` | analog | each block drawn and extracted, with its loop margin |
+| `signoff/gerstrip_discriminator.toml`, `signoff/gerstrip_trimdac.toml` | analog | each block drawn and extracted, on the three-strip bench |
+| `signoff/gerstrip_bias.toml` | analog | the bias cell drawn and extracted, on the supply current |
+
+`make signoff` runs the configurations three at a time (`SIGNOFF_JOBS`) and prints each one's
+report whole, with the time it took, once it ends. `signoff/gerstrip64.limits.toml` locks the rows
+of the 64-channel block, which is not built yet, so it has no configuration and its rows stand in
+`signoff/pending`.
 
 ## Layout of the project
 
@@ -174,7 +175,8 @@ current as its row.
 | `cells/` | one SPICE subcircuit per block, and the top `gerstrip_channel` that the benches include |
 | `benches/` | ngspice testbenches, one per figure group |
 | `gerstrip/` | product code: the channel model and its bench, the crosstalk measurement, the sequence check, the trim procedure and its S-curve fitter, the noise ranking and the headroom search |
-| `layout/` | gdstk scripts of the drawn blocks and their picture generator |
+| `layout/` | gdstk scripts of the drawn blocks, of the channel macro with its LEF and the three-channel array, and the picture generator |
+| `tools/` | the datasheet generator, the gm/ID table generator and the wire-load reader of the macro's extraction |
 | `tables/` | generated gm/ID and inverter delay tables |
 | `tests/` | unit tests, planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
 | `doc/` | the design review table, the design failures and generated results (`doc/results/`) |
