@@ -1084,9 +1084,7 @@ def area_section(configurations, reports, folders):
             sources[cell] = (f"DRC {checks['drc']['status']}, LVS {checks['lvs']['status']}, "
                              f"``signoff run signoff/{name}.toml``")
     areas = block_areas(blocks, drawn_areas)
-    for cell in (MACRO, ARRAY):
-        if cell not in drawn_areas:
-            raise DatasheetError(f"no drawn area for {cell}")
+    block_areas((MACRO, ARRAY), drawn_areas)
     progress(f"the blocks fill {sum(areas.values()) / drawn_areas[MACRO]:.0%} of the macro")
 
     rows = []
