@@ -320,8 +320,12 @@ block drawn and extracted, each from the bench named in its row.
      - With the trim bits, the calibration bit and the DAC code in the count chain, each shift of a
        readout changes every channel's threshold.
      - counts wrong on every line
-     - None yet: a configuration chain with holding registers comes with the readout slice.
-     - Open (``gerstrip_slice`` and ``gerstrip64:spec:block_function_typical`` in
+     - The configuration has a chain of its own (the DAC's 8 bits, then 5 bits a slice), and
+       holding registers drive the codes and take the chain only on ``update``. The count chain
+       shifts only the shadow registers.
+     - ``logic`` of ``signoff/gerstrip64.toml`` compares every code with its model on every clock
+       while counts are read and while the configuration chain shifts with ``update`` low; the
+       transistor readout bench is open (``gerstrip64:spec:block_function_typical`` in
        ``signoff/pending``)
    * - R21
      - The threshold was Rth·(Ithr + Itrim) with code 8 adding 5.8 uA, so Ithr from 0 to 19 uA gave
@@ -347,8 +351,9 @@ block drawn and extracted, each from the bench named in its row.
    * - R24
      - A latch that copies and clears the counter loses a hit that lands in the latch clock.
      - minor: lost counts
-     - None yet: the slice is to load the counter with that clock's increment on latch.
-     - Open (``gerstrip_slice`` in ``signoff/pending``)
+     - On latch the slice loads the counter with that clock's increment.
+     - ``logic`` of ``signoff/gerstrip64.toml`` latches on a clock that counts a hit in most
+       exposures; the fault ``latch_clears_counter`` gives 37 failures
    * - R25
      - Each channel draws Ithr plus about 2.5 times (Ithr + Itrim) from ``vdd``, about 1.51 mA at the
        DAC's top code with trim 15.

@@ -162,19 +162,66 @@ edited here. Each configuration includes its own:
 | `signoff/gerstrip_preamp.toml`, `signoff/gerstrip_integrator1.toml`, `signoff/gerstrip_integrator2.toml`, `signoff/gerstrip_baseline.toml` | analog | each block drawn and extracted, with its loop margin |
 | `signoff/gerstrip_discriminator.toml`, `signoff/gerstrip_trimdac.toml` | analog | each block drawn and extracted, on the three-strip bench |
 | `signoff/gerstrip_bias.toml` | analog | the bias cell drawn and extracted, on the supply current |
+| `signoff/gerstrip64.toml` | models | the 64-channel block; so far only the readout logic's bench |
 
 `make signoff` runs the configurations three at a time (`SIGNOFF_JOBS`) and prints each one's
 report whole, with the time it took, once it ends. `signoff/gerstrip64.limits.toml` locks the rows
-of the 64-channel block, which is not built yet, so it has no configuration and its rows stand in
+of the 64-channel block. Of its benches only `logic` exists, and the rows of the others stand in
 `signoff/pending`.
+
+## Readout logic
+
+Each channel of the 64-channel block feeds a readout slice (`rtl/gerstrip_slice.sv`), and
+`rtl/gerstrip_readout.sv` chains 64 slices behind the threshold DAC's configuration link. The
+`logic` bench of `signoff/gerstrip64.toml` compiles them with the testbenches in `benches/logic/`
+in Icarus Verilog and prints two figures:
+
+| Figure | What it counts |
+|---|---|
+| `failures` | wrong words read from `sdo`, wrong `sdi` bits after the chain, wrong codes after an update, codes that differ from the model on any clock, wrong `cfg_out` bits, wrong full-scale words, and each case that a run must meet but did not (a latch on a counted hit, a hit with `expose` low, a hit at full scale) |
+| `reset_unknowns` | output bits of the chain and of one slice alone that are X or Z, during and after reset with the clocks idle and running, and `sdo` bits of the first readout after reset |
+
+You can run it by hand, on the RTL or on a patched copy of it:
+
+```
+python3 -m gerstrip.logicbench                 # logs and images in build/logic
+python3 -m gerstrip.logicbench --rtl DIR       # the RTL from DIR in place of rtl/
+signoff sim signoff/gerstrip64.toml logic --corner tt
+```
+
+The reference model (`benches/logic/readout_model.sv`) is written from the block's description,
+not from the RTL. It counts a hit on the third rising `clk` edge after the hit's rising edge, while
+`expose` is high at that edge. The runs have fixed seeds:
+
+| Run | Design | Seed | Stimulus |
+|---|---|---|---|
+| `chain4` | 4 slices | 1 | 12 exposures, then 65 534, 65 535, 65 536 and 65 540 hits into the four slices, then one more exposure |
+| `chain3` | 3 slices | 3 | 16 exposures |
+| `chain64` | 64 slices | 2 | 4 exposures |
+| `reset64` | 64 slices, and one slice alone | none | reset with the clocks idle, then running |
+
+In each exposure every slice gets hits 3 to 600 ns wide, with their rising edges at any phase of
+`clk` and at least two clock periods apart, and `expose` toggles at random in every other
+exposure. Most latches fall on a clock that counts a hit, and some have `shift` high as well. The
+readout then shifts every word and 16 bits of `sdi` out, with pauses, while the next exposure
+counts. Random configuration codes are loaded twice in each run, and during some readouts the
+configuration chain shifts with `update` low. The four runs take about 20 s.
+
+The testbenches assert `rst_n` after time zero. A `rst_n` that starts low gives the flops no
+falling edge in Icarus, so the configuration registers, whose clock is idle, would stay unknown.
+
+Two planted faults cover the figures. `latch_clears_counter` clears the counter on a latch and
+gives 37 failures, and `shadow_without_reset` drops the shadow register's reset and gives 8 reset
+unknowns. `signoff run signoff/gerstrip64.toml --only faults` plants both.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit per block, and the top `gerstrip_channel` that the benches include |
-| `benches/` | ngspice testbenches, one per figure group |
-| `gerstrip/` | product code: the channel model and its bench, the crosstalk measurement, the sequence check, the trim procedure and its S-curve fitter, the noise ranking and the headroom search |
+| `rtl/` | SystemVerilog of the readout slice and of the block's chain of slices |
+| `benches/` | ngspice testbenches, one per figure group, and the readout logic's Icarus testbenches (`benches/logic/`) |
+| `gerstrip/` | product code: the channel model and its bench, the crosstalk measurement, the sequence check, the trim procedure and its S-curve fitter, the noise ranking, the headroom search and the readout logic bench |
 | `layout/` | gdstk scripts of the drawn blocks, of the channel macro with its LEF and the three-channel array, and the picture generator |
 | `tools/` | the datasheet generator, the gm/ID table generator and the wire-load reader of the macro's extraction |
 | `tables/` | generated gm/ID and inverter delay tables |
