@@ -65,5 +65,20 @@ echo "# output noise $&noise_uv uV rms"
 
 * keep the summary for the share ranking
 print all > noise_summary.txt
+
+* signal and threshold at the discriminator's pair, out low before the hit
+setplot tran1
+meas tran sense_base find v(xh.xdisc.sense) at=49n
+meas tran sense_bottom min v(xh.xdisc.sense) from=50n to=150n
+meas tran ref_base find v(xh.xdisc.ref) at=49n
+let sense_per_electron = (sense_base - sense_bottom)/12483
+let threshold_volts = sense_base - ref_base
+echo "sense_per_electron = $&sense_per_electron" > decision.txt
+echo "threshold_volts = $&threshold_volts" >> decision.txt
+
+* noise that the pair decides on, for Rice's formula
+noise v(xh.xdisc.sense, xh.xdisc.ref) Ihit dec 20 1k 10g
+setplot noise3
+wrdata decision_noise.txt onoise_spectrum
 .endc
 .end

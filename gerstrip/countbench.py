@@ -1,0 +1,215 @@
+# Hits counted on transistors, with the readout slices co-simulated
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from gerstrip.ngspice import SimulationError, run, signoff_netlist
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ("rtl/gerstrip_slice.sv", "rtl/gerstrip_readout.sv")
+COUNT_BENCH = "benches/logic/gerstrip_count_bench.sv"
+
+HIT_FC = 2.0
+SMALL_FC = 0.5
+PULSE_NS = 0.75
+LEAD_NS = 100.0
+TAIL_NS = 300.0
+
+# Least spacing at which two 2 fC hits both count, from the spacing scan of gerstrip.resolving
+RESOLVING_NS = {"tt": 0.0, "ss_hot": 0.0, "ss_cold": 0.0, "ff_cold": 0.0}
+PAIR_MARGIN = 1.1
+
+WINDOW_LINE = re.compile(r"^window (\d+) counts (\d+) (\d+) (\d+)\s*$", re.MULTILINE)
+
+
+class CountError(RuntimeError):
+    pass
+
+
+@dataclass
+class Window:
+    """Hits on the centre strip between one latch and the next."""
+    hits: list
+    end_ns: float
+
+    @property
+    def expected(self):
+        return sum(1 for _, charge in self.hits if charge >= HIT_FC)
+
+
+def train(pair_ns, start_ns=300.0, spacing_ns=400.0):
+    """Windows of the count bench: single 2 fC hits, sub-threshold hits and one close pair."""
+    pattern = [[HIT_FC], [HIT_FC], [SMALL_FC], [HIT_FC], [HIT_FC, HIT_FC], [SMALL_FC], [HIT_FC]]
+    windows = []
+    for index, charges in enumerate(pattern):
+        first = start_ns + index * spacing_ns
+        hits = [(first + position * pair_ns, charge) for position, charge in enumerate(charges)]
+        windows.append(Window(hits, first + spacing_ns - LEAD_NS))
+    return windows
+
+
+def hit_source(name, node, hits):
+    """A current source with one 1 ns pulse for each hit, 0.25 ns edges."""
+    points = ["0 0"]
+    for time, charge in hits:
+        amplitude = charge * 1e-15 / (PULSE_NS * 1e-9)
+        points += [f"{time}n 0", f"{time + 0.25}n {amplitude:.6g}", f"{time + 0.75}n {amplitude:.6g}",
+                   f"{time + 1.0}n 0"]
+    return f"{name} 0 {node} pwl(" + " ".join(points) + ")"
+
+
+def schedule(windows):
+    return "".join(f"close_window({window.end_ns:.1f}, {index});\n" for index, window in enumerate(windows))
+
+
+def compile_slices(workdir, windows, rtl=ROOT / "rtl"):
+    """Icarus image of the slices and their window schedule, for d_cosim."""
+    if shutil.which("iverilog") is None:
+        raise CountError("iverilog is not installed")
+    (workdir / "count_windows.svh").write_text(schedule(windows))
+    sources = [str(Path(rtl) / Path(path).name) for path in RTL] + [str(ROOT / COUNT_BENCH)]
+    command = ["iverilog", "-g2012", "-I", str(workdir), "-s", "gerstrip_count_bench", "-o",
+               str(workdir / "count.vvp")] + sources
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise CountError(f"iverilog failed: {result.stderr.strip()}")
+
+
+def references(vdd):
+    return f"""
+* supply and references
+Vdd vdd 0 {vdd}
+Iref_h vdd iref_h 10u
+Iref_l vdd iref_l 10u
+Iref_r vdd iref_r 10u
+Ithr_h vdd ithr_h 2.75u
+Ithr_l vdd ithr_l 2.75u
+Ithr_r vdd ithr_r 2.75u
+"""
+
+
+def deck_text(vdd, windows):
+    hits = [hit for window in windows for hit in window.hits]
+    stop = windows[-1].end_ns + 50
+    return f"""gerstrip hits counted by the readout slices
+{signoff_netlist()}
+.include {ROOT}/cells/gerstrip_channel.spice
+{references(vdd)}
+* trim code 8 through 1k pin drivers
+Vhigh high 0 {vdd}
+Rt3 high t3 1k
+Rt2 t2 0 1k
+Rt1 t1 0 1k
+Rt0 t0 0 1k
+
+* calibration inputs idle
+Rcal_h cal_h 0 50
+Rcal_l cal_l 0 50
+Rcal_r cal_r 0 50
+
+* sensor: 4 pF to backplane, 7 pF between strips, outer 7 pF to ground
+Cb_h in_h 0 4p
+Cb_l in_l 0 4p
+Cb_r in_r 0 4p
+Cis_hl in_h in_l 7p
+Cis_hr in_h in_r 7p
+Cis_lo in_l 0 7p
+Cis_ro in_r 0 7p
+
+* hits on the centre strip
+{hit_source("Ihit", "in_h", hits)}
+
+* channels
+Xh in_h cal_h out_h t3 t2 t1 t0 iref_h ithr_h vdd 0 gerstrip_channel_wired
+Xl in_l cal_l out_l t3 t2 t1 t0 iref_l ithr_l vdd 0 gerstrip_channel_wired
+Xr in_r cal_r out_r t3 t2 t1 t0 iref_r ithr_r vdd 0 gerstrip_channel_wired
+Cl_h out_h 0 20f
+Cl_l out_l 0 20f
+Cl_r out_r 0 20f
+
+* slices, each out read at half the supply
+Aout [out_l out_h out_r] [hit_l hit_h hit_r] out_bridge
+.model out_bridge adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
+Aslices [hit_l hit_h hit_r] [done] slices
+.model slices d_cosim simulation="ivlng" sim_args=["count.vvp"]
+Adone [done] [done_level] done_bridge
+.model done_bridge dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
+Rdone done_level 0 1k
+
+.control
+set num_threads=1
+save v(out_h) v(out_l) v(out_r) v(xh.sh2) v(done_level)
+tran 0.5n {stop:.0f}n
+meas tran finished max v(done_level)
+echo "finished = $&finished"
+.endc
+.end
+"""
+
+
+def parse_counts(log, windows):
+    """Counts of the left, centre and right slices in each window, from the slices' own printout."""
+    found = {int(index): (int(left), int(centre), int(right))
+             for index, left, centre, right in WINDOW_LINE.findall(log)}
+    missing = [index for index in range(len(windows)) if index not in found]
+    if missing:
+        raise CountError(f"no counts for windows {missing}")
+    if "windows done" not in log:
+        raise CountError("the slices' schedule did not finish")
+    return [found[index] for index in range(len(windows))]
+
+
+def count_errors(windows, counts):
+    """Hits not counted exactly once, plus counts from sub-threshold hits or on the neighbours."""
+    errors = 0
+    for window, (left, centre, right) in zip(windows, counts):
+        errors += abs(centre - window.expected) + left + right
+    return errors
+
+
+def pair_spacing(corner):
+    try:
+        resolving = RESOLVING_NS[corner]
+    except KeyError:
+        raise CountError(f"no resolving time for corner {corner}") from None
+    if not resolving > 0:
+        raise CountError(f"the resolving time at {corner} is not stated")
+    return round(resolving * PAIR_MARGIN, 1)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="2 fC hits counted by the slices on three transistor channels")
+    parser.add_argument("--rtl", default=str(ROOT / "rtl"), help="folder of the slice's RTL")
+    parser.add_argument("--pair", type=float, help="spacing of the close pair in ns, in place of the corner's")
+    arguments = parser.parse_args(argv)
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        corner = os.environ["SIGNOFF_CORNER"]
+        workdir = Path(os.environ["SIGNOFF_DIR"])
+        pair_ns = arguments.pair or pair_spacing(corner)
+        windows = train(pair_ns)
+        print(f"# {corner}: pair of 2 fC hits {pair_ns} ns apart, {len(windows)} windows", flush=True)
+        compile_slices(workdir, windows, arguments.rtl)
+        deck = workdir / "count.sp"
+        deck.write_text(deck_text(vdd, windows))
+        log = run(deck)
+        counts = parse_counts(log, windows)
+    except (KeyError, ValueError, OSError, CountError, SimulationError) as error:
+        print(f"countbench: error: {error}", file=sys.stderr)
+        return 1
+
+    for index, (window, (left, centre, right)) in enumerate(zip(windows, counts)):
+        charges = ", ".join(f"{charge} fC at {time:.1f} ns" for time, charge in window.hits)
+        print(f"# window {index} ({charges}): counts {left} {centre} {right}, {window.expected} expected at the centre")
+    print(f"count_errors = {count_errors(windows, counts)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
