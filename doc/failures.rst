@@ -649,3 +649,27 @@ moved from 9.11 to 8.76 mV below its level at 49 ns while the hit's peak stayed 
 analysis of the runs' waveforms). The model row follows (1.45 pp at ff_cold). A later hit would
 lengthen the bench at every corner, so the item stands in ``signoff/pending`` as
 ``xtalk_settling``.
+
+Delay cells on the slice's ports
+--------------------------------
+
+On the first run of the slice's flow (``flow/run.sh``) every port of the slice had a
+``clkdlybuf4s15_1`` as its port buffer, so ``sdo`` and ``cfg_out`` left their flops through a delay
+cell (0.56 ns on ``cfg_out`` at the slow library) and every input entered through one. The flow's
+port buffering takes its own pick of buffer unless it is named. The configuration now names
+``sky130_fd_sc_hd__buf_2`` (``BUFFER_PORTS_ARGS``), and ``sdo`` leaves ``shadow[15]`` through that
+buffer alone.
+
+Trim outputs unconstrained
+--------------------------
+
+With a false path to ``trim3..0`` and ``calen``, ``check_setup`` on the routed slice reported five
+outputs without an output delay and five unconstrained endpoints. These outputs now have output
+delays on ``cfg_clk`` of half its period (10 ns), which they meet by 8.35 ns.
+
+Clock groups doubled by the post-CTS hook
+-----------------------------------------
+
+The post-CTS hook reads the slice's SDC again so that the port delays count from the built tree,
+and the written constraints then held the asynchronous groups twice (``group1`` and ``group2``).
+The groups are now named, so the second read replaces the first.

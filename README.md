@@ -111,6 +111,46 @@ samples of about 40 transients each on the extracted channel. The extracted chan
 devices against about 200 in the schematics, because each finger and dummy is a device, so each
 transient takes about 3.7 s.
 
+### The readout slice
+
+The readout slice (`rtl/gerstrip_slice.sv`) is hardened by the stock OpenROAD flow for sky130hd,
+configured in `flow/`. `flow/run.sh` runs it from synthesis to the routed slice and KLayout's DRC on
+two threads, in `build/flow` (in `$SIGNOFF_DIR/flow` under signoff), and prints the figures below
+as `name = number`. Add `--report` to read them again from a finished run. The bench `flow` of
+`signoff/gerstrip64.toml` runs the same script.
+
+The routed slice is timed at the kit's ss 100 C 1.60 V and ff -40 C 1.95 V libraries with a 5 %
+derate, early and late. `clk` runs at 100 MHz, `cfg_clk` at 50 MHz and `hit` clocks the toggle flop
+as a clock of its own. The three clocks are asynchronous, and the toggle reaches `clk` only through
+the two-flop synchroniser, which is not timed. Once the tree is built, the port delays count from
+the registers' mean clock arrival. The count chain's input and output budgets add up to 12 ns, more
+than the 10 ns period, so the link between two abutted slices is covered. Hold is repaired at the
+receiving slice, so `sdo` leaves `shadow[15]` through its port buffer alone.
+
+| Port | Edge | Clock | Delay, max and min (ns) |
+|---|---|---|---|
+| `sdi`, `sdo` | left and right, 20.74 um up | `clk` | input 6.0 and 0, output 6.0 and 0 |
+| `cfg_in`, `cfg_out` | left and right, 54.74 um up | `cfg_clk` | input 12.0 and 0, output 12.0 and 0 |
+| `expose`, `latch`, `shift`, `rst_n` | bottom | `clk` | input 5.0 and 0 |
+| `update` | bottom | `cfg_clk` | input 10.0 and 0 |
+| `clk`, `cfg_clk` | bottom | | |
+| `hit` | top | `hit` | |
+| `trim[3:0]`, `calen` | top | `cfg_clk` | output 10.0 and 0 |
+| `vccd`, `vssd` | met5 straps across the slice | | |
+
+| Figure | Slow library | Fast library | Limit |
+|---|---|---|---|
+| Worst setup slack | 0.747 ns | 3.447 ns | at least 0 |
+| Worst hold slack | 0.507 ns | 0.116 ns | at least 0 |
+| Routing DRC errors, KLayout DRC errors, antenna nets | 0, 0, 0 | | 0 in all |
+
+The die is 100.0 um by 80.0 um (8000 um2) and holds 299 standard cells, 81 of them taps, at 40.6 %
+utilisation. The worst setup path runs from `expose`, after its 5 ns budget, through the counter's
+increment and full-scale compare at the slow library. These figures come from `signoff sim
+signoff/gerstrip64.toml flow --corner tt` on a fresh clone with an empty HOME, where the flow's
+steps took 83 s (`runtime_s`, the sum of the times that the steps log) and the whole script 1 min
+51 s.
+
 ## Pins
 
 | Pin | Kind | Level |
@@ -130,6 +170,7 @@ make run      # simulate the three-strip channel at tt, print crosstalk, peaking
 make check    # draw the layouts, install the Python packages in .venv, run the tests, run signoff on every configuration
 make layout   # draw the seven blocks, the channel macro, its LEF and the three-channel array with gdstk
 make pictures # render the layouts to doc/ with the klayout module
+flow/run.sh   # harden the readout slice with the OpenROAD flow and print its slack, violations and size
 ```
 
 `make tables` regenerates the gm/ID and inverter delay tables in `tables/` with `tools/gmid.py`.
@@ -165,8 +206,8 @@ edited here. Each configuration includes its own:
 
 `make signoff` runs the configurations three at a time (`SIGNOFF_JOBS`) and prints each one's
 report whole, with the time it took, once it ends. `signoff/gerstrip64.limits.toml` locks the rows
-of the 64-channel block, which is not built yet, so it has no configuration and its rows stand in
-`signoff/pending`.
+of the 64-channel block, which is not built yet. Its configuration `signoff/gerstrip64.toml` holds
+the drawn channel blocks and the slice's flow bench, and its other rows stand in `signoff/pending`.
 
 ## Layout of the project
 
