@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from gerstrip.model import ModelError, noise_count_rate
+
 ELECTRON_FC = 1.602176634e-4
 SPECTRUM = "decision_noise.txt"
 DECISION = "decision.txt"
@@ -43,13 +45,6 @@ def moments(frequency, density):
 def upcrossing_rate(m0, m2):
     """Rate of upward zero crossings, Rice's sqrt(m2/m0) with moments in hertz."""
     return math.sqrt(m2 / m0)
-
-
-def rice_rate(upcrossings, sigma, threshold):
-    """Rate of upward crossings of a level, Rice's formula for Gaussian noise."""
-    if not sigma > 0:
-        raise DarkRateError("the noise sigma is not positive")
-    return upcrossings * math.exp(-threshold ** 2 / (2 * sigma ** 2))
 
 
 def read_spectrum(path):
@@ -103,7 +98,7 @@ def figures(frequency, density, volts_per_electron, threshold_volts):
         "zero_crossing_mhz": 2 * upcrossings / 1e6,
         "threshold_fc": threshold_e * ELECTRON_FC,
         "threshold_sigmas": threshold_e / sigma_e,
-        "dark_rate_khz": rice_rate(upcrossings, sigma_volts, threshold_volts) / 1e3,
+        "dark_rate_khz": noise_count_rate(upcrossings, sigma_volts, threshold_volts) / 1e3,
     }
 
 
@@ -118,7 +113,7 @@ def main(argv=None):
         frequency, density = read_spectrum(Path(folder) / SPECTRUM)
         volts_per_electron, threshold_volts = read_decision(Path(folder) / DECISION)
         results = figures(frequency, density, volts_per_electron, threshold_volts)
-    except (OSError, DarkRateError) as error:
+    except (OSError, DarkRateError, ModelError) as error:
         print(f"darkrate: error: {error}", file=sys.stderr)
         return 1
 

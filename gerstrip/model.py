@@ -1,6 +1,7 @@
 # Channel model
 
 from dataclasses import dataclass
+from math import erfc
 
 import numpy as np
 
@@ -244,3 +245,26 @@ def trim_residual_fc(step_fc, noise_fc=0.0):
     if not step_fc > 0 or not noise_fc >= 0:
         raise ModelError("the residual needs a positive step and a noise of zero or more")
     return float(np.hypot(step_fc / np.sqrt(12), noise_fc))
+
+
+# Counting
+
+def counting_loss(rate_hz, resolving_s):
+    """Fraction of Poisson hits lost by a paralysable counter, whose dead time each hit restarts."""
+    if not rate_hz >= 0 or not resolving_s >= 0:
+        raise ModelError("the loss needs a rate and a resolving time of zero or more")
+    return float(-np.expm1(-rate_hz * resolving_s))
+
+
+def noise_count_rate(upcrossings_hz, sigma_fc, threshold_fc):
+    """Noise counts a second at a threshold, from Rice's formula for Gaussian noise."""
+    if not upcrossings_hz >= 0 or not sigma_fc > 0:
+        raise ModelError("the rate needs upcrossings of zero or more and a positive sigma")
+    return float(upcrossings_hz * np.exp(-threshold_fc ** 2 / (2 * sigma_fc ** 2)))
+
+
+def efficiency(charge_fc, sigma_fc, threshold_fc):
+    """Fraction of hits of one charge that cross the threshold, with Gaussian noise."""
+    if not sigma_fc > 0:
+        raise ModelError("the efficiency needs a positive sigma")
+    return float(0.5 * erfc((threshold_fc - charge_fc) / (sigma_fc * np.sqrt(2))))

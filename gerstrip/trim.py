@@ -3,7 +3,7 @@
 import numpy as np
 
 CODES = 16
-TARGET_FC = 1.0
+TARGET_FC = 1.30
 
 # A fitted slope under a quarter of the designed trim step is a DAC that does not trim. The floor is
 # physical so that rounding in the fit (a flat line can fit to +1e-19) never passes as a rising one.

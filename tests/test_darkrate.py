@@ -5,8 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from gerstrip.darkrate import (DarkRateError, figures, main, moments, read_decision, read_spectrum, rice_rate,
-                               upcrossing_rate)
+from gerstrip.darkrate import DarkRateError, figures, main, moments, read_decision, read_spectrum, upcrossing_rate
 
 
 def flat_band(low, high, points_per_decade=400, level=1e-6):
@@ -20,13 +19,6 @@ def test_flat_band_moments():
     m0, m2 = moments(frequency, density)
     assert m0 == pytest.approx(1e-12 * 1e7, rel=1e-4)
     assert upcrossing_rate(m0, m2) == pytest.approx(1e7 / math.sqrt(3), rel=1e-4)
-
-
-def test_rice_rate_falls_with_threshold():
-    assert rice_rate(1e6, 1.0, 0.0) == pytest.approx(1e6)
-    assert rice_rate(1e6, 1.0, 4.0) == pytest.approx(1e6 * math.exp(-8))
-    with pytest.raises(DarkRateError):
-        rice_rate(1e6, 0.0, 1.0)
 
 
 def test_figures_refer_to_charge():

@@ -1,5 +1,7 @@
 # Channel model tests
 
+import math
+
 import numpy as np
 import pytest
 
@@ -174,3 +176,20 @@ def test_noise_offset_and_trim_figures():
         model.enc_electrons(15.0e-3, -48e-3)
     with pytest.raises(model.ModelError):
         model.trim_residual_fc(float("nan"))
+
+
+def test_counting_loss_of_a_paralysable_counter():
+    # 50 ns at 1 MHz loses 1 - exp(-0.05), and no rate loses nothing
+    assert model.counting_loss(1e6, 50e-9) == pytest.approx(1 - math.exp(-0.05))
+    assert model.counting_loss(0.0, 50e-9) == 0.0
+    with pytest.raises(model.ModelError):
+        model.counting_loss(-1.0, 50e-9)
+
+
+def test_noise_counts_and_efficiency():
+    assert model.noise_count_rate(1e7, 0.3, 0.0) == pytest.approx(1e7)
+    assert model.noise_count_rate(1e7, 0.3, 1.2) == pytest.approx(1e7 * math.exp(-8))
+    assert model.efficiency(2.0, 0.3, 2.0) == pytest.approx(0.5)
+    assert model.efficiency(2.0, 0.3, 1.4) == pytest.approx(0.97725, abs=1e-5)
+    with pytest.raises(model.ModelError):
+        model.noise_count_rate(1e7, 0.0, 1.0)

@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from gerstrip import trimprocedure
+from gerstrip.trim import TARGET_FC
 from gerstrip.trimprocedure import (Channels, Failure, ParameterError, Parameters, Result, Scan, Shaper,
                                     count_pulses, failure_lines, read_parameters)
 
@@ -40,7 +41,7 @@ def test_parameters_of_the_test_run():
     assert parameters.noise_fc == pytest.approx(0.26873, rel=1e-4)
     assert parameters.peaking_ns == pytest.approx(23.425)
     assert parameters.samples == 4
-    assert parameters.offset_mean_fc == pytest.approx(np.mean(EDGES[:, 1]) - 1.0)
+    assert parameters.offset_mean_fc == pytest.approx(np.mean(EDGES[:, 1]) - TARGET_FC)
     assert parameters.offset_rms_fc == pytest.approx(np.std(EDGES[:, 1], ddof=1))
     assert parameters.slope_mean_fc == pytest.approx(np.mean(slopes))
     assert parameters.slope_rms_fc == pytest.approx(np.std(slopes, ddof=1))
@@ -146,9 +147,10 @@ def test_output_high_as_the_window_opens_is_not_a_pulse():
 
 def test_threshold_rises_with_the_code():
     channels = Channels(np.array([0.05, -0.05]), np.array([0.06, 0.07]))
-    assert channels.threshold(8) == pytest.approx([1.05, 0.95])
-    assert channels.threshold(15) == pytest.approx([1.05 + 7 * 0.06, 0.95 + 7 * 0.07])
-    assert channels.threshold(np.array([0, 15])) == pytest.approx([1.05 - 8 * 0.06, 0.95 + 7 * 0.07])
+    high, low = TARGET_FC + 0.05, TARGET_FC - 0.05
+    assert channels.threshold(8) == pytest.approx([high, low])
+    assert channels.threshold(15) == pytest.approx([high + 7 * 0.06, low + 7 * 0.07])
+    assert channels.threshold(np.array([0, 15])) == pytest.approx([high - 8 * 0.06, low + 7 * 0.07])
 
 
 def result_with(trimmed=(), ideal=()):
@@ -170,9 +172,10 @@ class Midpoint:
         self.midpoint = midpoint
 
 
-@pytest.mark.parametrize("trimmed", [[0.95, 0.95], [0.9, 1.1], [1.1, 0.9]])
-def test_spread_after_trim_is_taken_about_the_target(trimmed):
-    expected = math.sqrt(np.mean((np.array(trimmed) - 1.0) ** 2))
+@pytest.mark.parametrize("deviation", [[-0.05, -0.05], [-0.1, 0.1], [0.1, -0.1]])
+def test_spread_after_trim_is_taken_about_the_target(deviation):
+    trimmed = [TARGET_FC + value for value in deviation]
+    expected = math.sqrt(np.mean(np.array(deviation) ** 2))
     assert result_with(trimmed=trimmed).spread_after_fc == pytest.approx(expected)
     assert expected > 0.04
 
@@ -199,7 +202,7 @@ def test_small_run_narrows_the_spread(small_run):
     assert small_run.channels == 20
     assert small_run.spread_after_fc < small_run.spread_before_fc
     assert small_run.spread_after_fc < 0.05
-    assert np.nanmean(small_run.trimmed) == pytest.approx(1.0, abs=0.05)
+    assert np.nanmean(small_run.trimmed) == pytest.approx(TARGET_FC, abs=0.05)
 
 
 def test_small_run_records_every_failure(small_run):
