@@ -4,7 +4,7 @@ gerstrip whole-channel sequence
 * supply and references
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
-Ithr vdd ithr 2.0u
+Ithr vdd ithr 2.75u
 
 * trim code 8, then 15 from 1.1 us, then 0 from 1.45 us, through 1k pin drivers
 Vt3 d3 0 pwl(0 {vdd} 1450n {vdd} 1451n 0)

@@ -5,7 +5,7 @@ gerstrip linearity, 0.5 to 8 fC
 * supply and references
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
-Ithr vdd ithr 2.0u
+Ithr vdd ithr 2.75u
 Vhigh high 0 {vdd}
 Rt3 high t3 1k
 Rt2 t2 0 1k

@@ -5,8 +5,8 @@ gerstrip pulses per hit with input noise
 Vdd vdd 0 {vdd}
 Iref_hit vdd iref_hit 10u
 Iref_quiet vdd iref_quiet 10u
-Ithr_hit vdd ithr_hit 2.0u
-Ithr_quiet vdd ithr_quiet 2.0u
+Ithr_hit vdd ithr_hit 2.75u
+Ithr_quiet vdd ithr_quiet 2.75u
 Vhigh high 0 {vdd}
 Rt3 high t3 1k
 Rt2 t2 0 1k
@@ -31,16 +31,16 @@ Cdet_hit in_hit bottom_hit 18p
 Rnoise_quiet drive bottom_quiet 50 noisy=0
 Cdet_quiet in_quiet bottom_quiet 18p
 
-* hits of 2 fC and 1 fC (the threshold at code 8), 1 ns with 0.25 ns edges, one every 300 ns
+* hits of 2 fC and 1.3 fC (the nominal threshold), 1 ns with 0.25 ns edges, one every 300 ns
 Ihit 0 in_hit dc 0 ac 1 pwl(0 0
 + 300n 0 300.25n 2.6667u 300.75n 2.6667u 301n 0
-+ 600n 0 600.25n 1.3333u 600.75n 1.3333u 601n 0
++ 600n 0 600.25n 1.7333u 600.75n 1.7333u 601n 0
 + 900n 0 900.25n 2.6667u 900.75n 2.6667u 901n 0
-+ 1200n 0 1200.25n 1.3333u 1200.75n 1.3333u 1201n 0
++ 1200n 0 1200.25n 1.7333u 1200.75n 1.7333u 1201n 0
 + 1500n 0 1500.25n 2.6667u 1500.75n 2.6667u 1501n 0
-+ 1800n 0 1800.25n 1.3333u 1800.75n 1.3333u 1801n 0
++ 1800n 0 1800.25n 1.7333u 1800.75n 1.7333u 1801n 0
 + 2100n 0 2100.25n 2.6667u 2100.75n 2.6667u 2101n 0
-+ 2400n 0 2400.25n 1.3333u 2400.75n 1.3333u 2401n 0)
++ 2400n 0 2400.25n 1.7333u 2400.75n 1.7333u 2401n 0)
 
 Xhit in_hit cal_hit out_hit t3 t2 t1 t0 iref_hit ithr_hit vdd 0 gerstrip_channel_wired
 Xquiet in_quiet cal_quiet out_quiet t3 t2 t1 t0 iref_quiet ithr_quiet vdd 0 gerstrip_channel_wired
@@ -109,7 +109,7 @@ foreach start 300n 900n 1500n 2100n 600n 1200n 1800n 2400n
     let missed = missed + 1
   end
 end
-echo "# hits at 300, 900, 1500 and 2100 ns are 2 fC, the others 1 fC"
+echo "# hits at 300, 900, 1500 and 2100 ns are 2 fC, the others 1.3 fC"
 echo "# hits with no pulse: $&missed"
 echo "multi_pulses = $&multi_pulses"
 .endc

@@ -4,7 +4,7 @@ gerstrip power-up, baseline settling and first hits
 * supply ramp from 0 in 10 us, references on from the start
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Iref vdd iref 10u
-Ithr vdd ithr 2.0u
+Ithr vdd ithr 2.75u
 
 * trim code 8 through 1k pin drivers that follow the supply
 Rt3 vdd t3 1k

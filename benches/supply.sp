@@ -4,7 +4,7 @@ gerstrip supply current, one channel
 * supply and references
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
-Ithr vdd ithr 2.0u
+Ithr vdd ithr 2.75u
 
 * trim code 8 through 1k pin drivers
 Vhigh high 0 {vdd}
@@ -28,7 +28,7 @@ save i(Vdd) i(Iref) i(Ithr)
 tran 100p 400n
 meas tran idd_avg avg i(Vdd) from=200n to=400n
 * Count the reference currents too, because they come from the same supply in the application.
-let idd_ma = (-idd_avg + 10u + 2.0u) * 1000
+let idd_ma = (-idd_avg + 10u + 2.75u) * 1000
 echo "idd_ma = $&idd_ma"
 .endc
 .end

@@ -4,7 +4,7 @@ gerstrip baseline level across trim code steps
 * supply and references
 Vdd vdd 0 {vdd}
 Iref vdd iref 10u
-Ithr vdd ithr 2.0u
+Ithr vdd ithr 2.75u
 
 * trim code 0, then 15 from 1 us, then 0 again from 6 us, 1 ns edges through 1k pin drivers
 Vt3 d3 0 pwl(0 0 1u 0 1.001u {vdd} 6u {vdd} 6.001u 0)

@@ -6,9 +6,9 @@ Vdd vdd 0 {vdd}
 Iref_h vdd iref_h 10u
 Iref_l vdd iref_l 10u
 Iref_r vdd iref_r 10u
-Ithr_h vdd ithr_h 2.0u
-Ithr_l vdd ithr_l 2.0u
-Ithr_r vdd ithr_r 2.0u
+Ithr_h vdd ithr_h 2.75u
+Ithr_l vdd ithr_l 2.75u
+Ithr_r vdd ithr_r 2.75u
 
 * trim code 8 through 1k pin drivers
 Vhigh high 0 {vdd}

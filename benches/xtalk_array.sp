@@ -6,9 +6,9 @@ Vdd vdd 0 {vdd}
 Iref_0 vdd iref_0 10u
 Iref_1 vdd iref_1 10u
 Iref_2 vdd iref_2 10u
-Ithr_0 vdd ithr_0 2.0u
-Ithr_1 vdd ithr_1 2.0u
-Ithr_2 vdd ithr_2 2.0u
+Ithr_0 vdd ithr_0 2.75u
+Ithr_1 vdd ithr_1 2.75u
+Ithr_2 vdd ithr_2 2.75u
 
 * trim code 8 through 1k pin drivers, one set for each channel
 Vhigh high 0 {vdd}

@@ -72,7 +72,7 @@ XN9 vbnt vbnt vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=1 ad=0.84 as=0.84 pd=6.38 
 XN6 ithr ithr vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XN7 c7 ithr vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XN8 ith vbnc c7 vss sky130_fd_pr__nfet_01v8 w=6.8 l=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
-* 2.0 uA for 1 fC; at the 10.6 uA of a 4 fC threshold 6.8 um runs at the density of XN5, so c7 still sits
+* 2.75 uA for the nominal 1.30 fC; at the 10.6 uA of a 4 fC threshold 6.8 um runs at the density of XN5, so c7 still sits
 * near 0.3 V and XN7 keeps its headroom at the slow, cold crossing
 
 * output filters

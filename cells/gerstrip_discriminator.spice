@@ -27,8 +27,8 @@ XMsink9 steer mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=
 XMsink10 steer mirror vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * threshold resistor
-* Four units of XRin in series, 17.7 kOhm, so Ithr alone sets the threshold at code 8: 2.0 uA puts the edge at
-* 1.0 fC of calibration charge and 10.6 uA at about 4.2 fC.
+* Four units of XRin in series, 17.7 kOhm, so Ithr alone sets the threshold at code 8: 2.75 uA puts the edge at
+* the nominal 1.30 fC of calibration charge and 10.6 uA at about 4.2 fC.
 XRth1 vth rth1 vss sky130_fd_pr__res_high_po w=0.69 l=8.46 $ 4.42 kOhm unit
 XRth2 rth1 rth2 vss sky130_fd_pr__res_high_po w=0.69 l=8.46 $ matched to XRth1
 XRth3 rth2 rth3 vss sky130_fd_pr__res_high_po w=0.69 l=8.46 $ matched to XRth1

@@ -21,8 +21,11 @@ PULSE_NS = 0.75
 LEAD_NS = 100.0
 TAIL_NS = 300.0
 
+# Threshold DAC code of the nominal 1.30 fC threshold: 66 LSB of 10/240 uA is 2.75 uA
+NOMINAL_CODE = 66
+
 # Least spacing at which two 2 fC hits both count, from the spacing scan of gerstrip.resolving
-RESOLVING_NS = {"tt": 0.0, "ss_hot": 0.0, "ss_cold": 0.0, "ff_cold": 0.0}
+RESOLVING_NS = {"tt": 64.0, "ss_hot": 0.0, "ss_cold": 0.0, "ff_cold": 0.0}
 PAIR_MARGIN = 1.1
 
 WINDOW_LINE = re.compile(r"^window (\d+) counts (\d+) (\d+) (\d+)\s*$", re.MULTILINE)
@@ -68,46 +71,71 @@ def schedule(windows):
     return "".join(f"close_window({window.end_ns:.1f}, {index});\n" for index, window in enumerate(windows))
 
 
-def compile_slices(workdir, windows, rtl=ROOT / "rtl"):
-    """Icarus image of the slices and their window schedule, for d_cosim."""
+def compile_image(workdir, bench, top, image, rtl=ROOT / "rtl"):
+    """Icarus image of the slices under a bench module, with the bench's include from workdir, for d_cosim."""
     if shutil.which("iverilog") is None:
         raise CountError("iverilog is not installed")
-    (workdir / "count_windows.svh").write_text(schedule(windows))
-    sources = [str(Path(rtl) / Path(path).name) for path in RTL] + [str(ROOT / COUNT_BENCH)]
-    command = ["iverilog", "-g2012", "-I", str(workdir), "-s", "gerstrip_count_bench", "-o",
-               str(workdir / "count.vvp")] + sources
+    sources = [str(Path(rtl) / Path(path).name) for path in RTL] + [str(ROOT / bench)]
+    command = ["iverilog", "-g2012", "-I", str(workdir), "-s", top, "-o", str(workdir / image)] + sources
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise CountError(f"iverilog failed: {result.stderr.strip()}")
 
 
-def references(vdd):
+def compile_slices(workdir, windows, rtl=ROOT / "rtl"):
+    (workdir / "count_windows.svh").write_text(schedule(windows))
+    compile_image(workdir, COUNT_BENCH, "gerstrip_count_bench", "count.vvp", rtl)
+
+
+def references(vdd, code=None):
+    """The bias bank and the threshold DAC, with the channels on three of their copies.
+
+    With no code, the DAC's bits are nets dac7 to dac0 that the deck drives elsewhere.
+    """
+    bits = ""
+    if code is not None:
+        bits = "\n".join(f"Vdac{bit} dac{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(7, -1, -1))
+    spare_iref = " ".join(f"iref_spare{copy}" for copy in range(3, 64))
+    spare_ithr = " ".join(f"ithr_spare{copy}" for copy in range(3, 64))
+    parks = "\n".join(f"Vpark_iref{copy} iref_spare{copy} 0 0.7\nVpark_ithr{copy} ithr_spare{copy} 0 0.7"
+                      for copy in range(3, 64))
     return f"""
-* supply and references
+* supply, the block's reference and the DAC's reference
 Vdd vdd 0 {vdd}
-Iref_h vdd iref_h 10u
-Iref_l vdd iref_l 10u
-Iref_r vdd iref_r 10u
-Ithr_h vdd ithr_h 2.75u
-Ithr_l vdd ithr_l 2.75u
-Ithr_r vdd ithr_r 2.75u
+Iref_bank vdd iref_bank 10u
+Iref_dac vdd iref_dac 10u
+
+* bias bank and threshold DAC, copies 0 to 2 into the channels
+Xbank iref_bank iref_l iref_h iref_r {spare_iref} vdd 0 gerstrip_biasbank
+{bits}
+Xdac dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 iref_dac ithr_l ithr_h ithr_r {spare_ithr} vdd 0 gerstrip_thrdac
+
+* spare copies held near a channel diode's level
+{parks}
 """
 
 
-def deck_text(vdd, windows):
-    hits = [hit for window in windows for hit in window.hits]
-    stop = windows[-1].end_ns + 50
-    return f"""gerstrip hits counted by the readout slices
-{signoff_netlist()}
-.include {ROOT}/cells/gerstrip_channel.spice
-{references(vdd)}
+def channels(vdd, hits, code=None, own_trims=False):
+    """Three channels on the three-strip sensor with their references, hits by strip (l, h, r).
+
+    With own_trims, each channel's trim pins are nets trim_l3 ... trim_r0 that the deck drives; else
+    all three sit at code 8 through 1k pin drivers.
+    """
+    if own_trims:
+        trims = {strip: " ".join(f"trim_{strip}{bit}" for bit in range(3, -1, -1)) for strip in "lhr"}
+        drivers = ""
+    else:
+        trims = {strip: "t3 t2 t1 t0" for strip in "lhr"}
+        drivers = f"""
 * trim code 8 through 1k pin drivers
 Vhigh high 0 {vdd}
 Rt3 high t3 1k
 Rt2 t2 0 1k
 Rt1 t1 0 1k
 Rt0 t0 0 1k
-
+"""
+    sources = "\n".join(hit_source(f"Ihit_{strip}", f"in_{strip}", hits[strip]) for strip in "lhr" if hits.get(strip))
+    return f"""{references(vdd, code)}{drivers}
 * calibration inputs idle
 Rcal_h cal_h 0 50
 Rcal_l cal_l 0 50
@@ -122,20 +150,31 @@ Cis_hr in_h in_r 7p
 Cis_lo in_l 0 7p
 Cis_ro in_r 0 7p
 
-* hits on the centre strip
-{hit_source("Ihit", "in_h", hits)}
+* hits
+{sources}
 
 * channels
-Xh in_h cal_h out_h t3 t2 t1 t0 iref_h ithr_h vdd 0 gerstrip_channel_wired
-Xl in_l cal_l out_l t3 t2 t1 t0 iref_l ithr_l vdd 0 gerstrip_channel_wired
-Xr in_r cal_r out_r t3 t2 t1 t0 iref_r ithr_r vdd 0 gerstrip_channel_wired
+Xh in_h cal_h out_h {trims["h"]} iref_h ithr_h vdd 0 gerstrip_channel_wired
+Xl in_l cal_l out_l {trims["l"]} iref_l ithr_l vdd 0 gerstrip_channel_wired
+Xr in_r cal_r out_r {trims["r"]} iref_r ithr_r vdd 0 gerstrip_channel_wired
 Cl_h out_h 0 20f
 Cl_l out_l 0 20f
 Cl_r out_r 0 20f
 
-* slices, each out read at half the supply
+* each out read at half the supply
 Aout [out_l out_h out_r] [hit_l hit_h hit_r] out_bridge
 .model out_bridge adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p
+"""
+
+
+def deck_text(vdd, windows):
+    hits = [hit for window in windows for hit in window.hits]
+    stop = windows[-1].end_ns + 50
+    return f"""gerstrip hits counted by the readout slices
+{signoff_netlist()}
+.include {ROOT}/cells/gerstrip_channel.spice
+{channels(vdd, {"h": hits}, NOMINAL_CODE)}
+* slices
 Aslices [hit_l hit_h hit_r] [done] slices
 .model slices d_cosim simulation="ivlng" sim_args=["count.vvp"]
 Adone [done] [done_level] done_bridge

@@ -23,8 +23,8 @@ DEVICES = [
     ("xbl", "gerstrip_baseline", ["XMN", "XMP", "XNR"]),
 ]
 
-# Ithr for 1 fC at code 8, and for 4 fC, where the sense diode's overdrive leaves the DAC the least room
-CASES = (("ithr_1fc", "2.0u"), ("ithr_4fc", "10.6u"))
+# Ithr for the nominal threshold at code 8, and for 4 fC, where the sense diode's overdrive leaves the DAC the least room
+CASES = (("ithr_nominal", "2.75u"), ("ithr_4fc", "10.6u"))
 
 BENCH = """
 .include {root}/cells/gerstrip_channel.spice

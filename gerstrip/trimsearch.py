@@ -15,8 +15,8 @@ HIGH_FC = 2.4
 STEPS = 8
 VOLTS_PER_FC = 0.01  # 100 fF calibration capacitor
 
-# Ithr for 1.0 fC at code 8 at tt; a run with --at ithr=AMPS sets another
-ITHR = "2.0u"
+# Ithr for the nominal 1.30 fC at code 8 at tt; a run with --at ithr=AMPS sets another
+ITHR = "2.75u"
 ITHR_VALUE = re.compile(r"^\d+(\.\d*)?([eE][-+]?\d+)?[munp]?$")
 
 # The threshold bench also runs from Ithr 0 to 4 fC, so it brackets wider, from a small negative charge that

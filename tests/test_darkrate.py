@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from gerstrip.darkrate import DarkRateError, figures, main, moments, read_decision, read_spectrum, upcrossing_rate
+from gerstrip.darkrate import DarkRateError, check, figures, main, moments, read_decision, read_spectrum, upcrossing_rate
 
 
 def flat_band(low, high, points_per_decade=400, level=1e-6):
@@ -25,8 +25,10 @@ def test_figures_refer_to_charge():
     frequency, density = flat_band(1.0, 3e7)
     volts_per_electron = 1e-5
     sigma = math.sqrt(moments(frequency, density)[0])
-    result = figures(frequency, density, volts_per_electron, 4 * sigma)
+    sigma_fc = sigma / volts_per_electron * 1.602176634e-4
+    result = figures(frequency, density, volts_per_electron, 2 * sigma, nominal_fc=4 * sigma_fc)
     assert result["threshold_sigmas"] == pytest.approx(4)
+    assert result["static_threshold_fc"] == pytest.approx(2 * sigma_fc)
     assert result["decision_sigma_e"] == pytest.approx(sigma / volts_per_electron)
     assert result["zero_crossing_mhz"] == pytest.approx(2 * 30 / math.sqrt(3), rel=1e-3)
     assert result["dark_rate_khz"] == pytest.approx(3e7 / math.sqrt(3) * math.exp(-8) / 1e3, rel=1e-3)
@@ -62,9 +64,27 @@ def test_main_prints_figures(tmp_path, capsys):
     (tmp_path / "decision.txt").write_text("sense_per_electron = 7.82628E-06\nthreshold_volts = 0.03681\n")
     assert main(["--folder", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
-    for name in ("decision_sigma_e", "zero_crossing_mhz", "threshold_fc", "dark_rate_khz"):
+    for name in ("decision_sigma_e", "zero_crossing_mhz", "dark_rate_khz"):
         assert f"\n{name} = " in printed
 
 
 def test_main_fails_without_files(tmp_path):
     assert main(["--folder", str(tmp_path)]) == 1
+
+
+def test_check_counts_a_flat_band(tmp_path):
+    # 1 V of source per unit transfer, flat to 30 MHz, threshold at 3 sigma: Rice gives 30 MHz / sqrt(3) exp(-4.5)
+    frequency, _ = flat_band(1.0, 3e7, points_per_decade=200)
+    power = np.full_like(frequency, 1e-12)
+    (tmp_path / "darkcheck_transfer.txt").write_text(
+        "".join(f"{f:.10e} {p:.10e} {f:.10e} {p:.10e}\n" for f, p in zip(frequency, power)))
+    sigma_volts = math.sqrt(1e-12 * 3e7)
+    volts_per_electron = 1e-5
+    threshold_fc = 3 * sigma_volts / volts_per_electron * 1.602176634e-4
+    swing = volts_per_electron * 2.0 / 1.602176634e-4
+    (tmp_path / "darkcheck_scale.txt").write_text(
+        f"threshold_volts = 0.05\nsource_sigma = 1\nsense_2fc = {0.6 + swing} 0.6\nfirings = 7\nwindow_us = 100\n")
+    result = check(tmp_path, threshold_fc)
+    assert result["threshold_sigmas"] == pytest.approx(3, rel=1e-3)
+    assert result["predicted"] == pytest.approx(3e7 / math.sqrt(3) * math.exp(-4.5) * 1e-4, rel=2e-3)
+    assert result["firings"] == 7

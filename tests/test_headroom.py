@@ -53,21 +53,21 @@ def test_unknown_or_unmatched_devices_fail():
 
 
 NAMES = [("xpre.xm1", "m.x1.xpre.x2.mnfet"), ("xpre.xml", "m.x1.xpre.x0.mpfet")]
-ONE_CASE = (("ithr_1fc", "2.0u"),)
+ONE_CASE = (("ithr_nominal", "2.75u"),)
 
 
 def test_margins_are_read_and_a_missing_one_fails():
-    log = "margin ithr_1fc xpre.xm1 229.3\nmargin ithr_1fc xpre.xml -12.5\n"
-    assert parse_margins(log, NAMES, ONE_CASE) == {("ithr_1fc", "xpre.xm1"): 229.3, ("ithr_1fc", "xpre.xml"): -12.5}
+    log = "margin ithr_nominal xpre.xm1 229.3\nmargin ithr_nominal xpre.xml -12.5\n"
+    assert parse_margins(log, NAMES, ONE_CASE) == {("ithr_nominal", "xpre.xm1"): 229.3, ("ithr_nominal", "xpre.xml"): -12.5}
     with pytest.raises(HeadroomError):
-        parse_margins("margin ithr_1fc xpre.xm1 229.3\n", NAMES, ONE_CASE)
+        parse_margins("margin ithr_nominal xpre.xm1 229.3\n", NAMES, ONE_CASE)
     with pytest.raises(ValueError):
-        parse_margins("margin ithr_1fc xpre.xm1 229.3\nmargin ithr_1fc xpre.xml nan?\n", NAMES, ONE_CASE)
+        parse_margins("margin ithr_nominal xpre.xm1 229.3\nmargin ithr_nominal xpre.xml nan?\n", NAMES, ONE_CASE)
 
 
 def test_both_threshold_cases_are_run_and_read():
-    # Ithr for 1 fC and for 4 fC at code 8, each at trim code 15
-    assert [current for _, current in CASES] == ["2.0u", "10.6u"]
+    # Ithr for the nominal threshold and for 4 fC at code 8, each at trim code 15
+    assert [current for _, current in CASES] == ["2.75u", "10.6u"]
     deck = control(NAMES)
     alters = [deck.index(f"alter ithr dc = {current}\nop\n") for _, current in CASES]
     assert alters == sorted(alters)
@@ -76,7 +76,7 @@ def test_both_threshold_cases_are_run_and_read():
     assert margins[("ithr_4fc", "xpre.xml")] == 101
     assert len(margins) == len(CASES) * len(NAMES)
     with pytest.raises(HeadroomError, match="at ithr_4fc"):
-        parse_margins(log.replace("margin ithr_4fc xpre.xml", "margin ithr_1fc xpre.xml"), NAMES)
+        parse_margins(log.replace("margin ithr_4fc xpre.xml", "margin ithr_nominal xpre.xml"), NAMES)
 
 
 UNITS = """* units
