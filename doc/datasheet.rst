@@ -269,6 +269,318 @@ procedure's printout for the same run in ``doc/results/trim_procedure.txt``.
    A channel whose S-curve could not be fitted is left out of its histogram, and the legend counts
    those kept.
 
+64-channel block
+----------------
+
+The 64-channel block makes a photon counter of 64 channels placed side by side at the 100 um pitch.
+A bias bank copies one 10 uA reference into the ``iref`` of every channel, and a shared 8-bit
+threshold DAC sources a copy of its output current into the ``ithr`` of every channel. One DAC code
+therefore sets the threshold of the whole line, and each channel's trim code removes its own offset.
+The ``out`` of each channel drives a readout slice, which counts the channel's hits in 16 bits. The
+slices are linked in two serial chains. The count chain carries the latched counts to ``sdo``, and
+the configuration chain carries the DAC code and every slice's trim code and calibration-enable bit
+in from ``cfg_in``.
+
+::
+
+    10 uA ─► gerstrip_biasbank ─── iref0..iref63, 10 uA each ───► iref ──┐
+    10 uA ─► gerstrip_thrdac ───── ithr0..ithr63, one copy each ─► ithr ──┤
+                ▲ dac7..dac0                                             ▼
+                │                             strip k ─► in   gerstrip_channel k
+                │                                                 out │      ▲ trim3..trim0,
+                │                                                 hit ▼      │ calen
+                │     clk, rst_n, expose, latch, shift ─►      gerstrip_slice k
+                │                                               (k = 0 .. 63)
+    cfg_in ─► DAC link (8 bits) ─► slice 0 (5) ─► slice 1 (5) ─► ... ─► slice 63 (5) ─► cfg_out
+
+    sdo ◄─ slice 0 (16 bits) ◄─ slice 1 (16) ◄─ ... ◄─ slice 63 (16) ◄─ sdi
+
+The slice is written in SystemVerilog (``rtl/gerstrip_slice.sv``), and ``rtl/gerstrip_readout.sv``
+chains 64 slices behind the DAC's configuration link. The slice is hardened with the OpenROAD flow
+for sky130hd in a die 100 um wide, so 64 slices abut in a row beside the channels, and it runs from
+its own ``vccd`` and ``vssd``. The threshold DAC and the bias bank are not built yet.
+
+Ports
+~~~~~
+
+The block's digital interface is listed below. Every slice shares ``clk``, ``rst_n``, ``expose``,
+``latch``, ``shift``, ``cfg_clk`` and ``update``.
+
+.. list-table:: Digital interface of the block
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Description
+   * - ``clk``
+     - input
+     - Counting and readout clock, 100 MHz.
+   * - ``rst_n``
+     - input
+     - Asynchronous reset, active low. It clears every counter and shadow register and sets the
+       configuration chain and its holding registers to their reset codes.
+   * - ``expose``
+     - input
+     - Hits are counted while it is high at the counting edge of ``clk``.
+   * - ``latch``
+     - input
+     - High at one rising edge of ``clk`` to copy every counter into its shadow register.
+   * - ``shift``
+     - input
+     - While high, each rising edge of ``clk`` moves the count chain one bit toward ``sdo``.
+   * - ``sdi``
+     - input
+     - Serial input of the count chain, behind slice 63's word.
+   * - ``sdo``
+     - output
+     - Serial counts, slice 0 first, most significant bit first.
+   * - ``cfg_clk``
+     - input
+     - Configuration clock, 50 MHz, asynchronous to ``clk``.
+   * - ``cfg_in``
+     - input
+     - Serial configuration data, taken at the rising edge of ``cfg_clk``.
+   * - ``cfg_out``
+     - output
+     - Last bit of the configuration chain (slice 63's ``calen`` link bit).
+   * - ``update``
+     - input
+     - High at one rising edge of ``cfg_clk`` to copy every link into its holding register.
+
+.. list-table:: ``gerstrip_slice``, one for each channel
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Description
+   * - ``hit``
+     - input
+     - The channel's ``out``. Its rising edge toggles a flop clocked by ``hit`` itself.
+   * - ``clk``, ``rst_n``, ``expose``, ``latch``, ``shift``
+     - input
+     - Shared controls, as for the block.
+   * - ``sdi``
+     - input
+     - Count chain, from ``sdo`` of the next slice (the block's ``sdi`` at slice 63).
+   * - ``sdo``
+     - output
+     - Count chain, bit 15 of the shadow register, to ``sdi`` of the previous slice (the block's
+       ``sdo`` at slice 0).
+   * - ``cfg_clk``, ``update``
+     - input
+     - Shared configuration clock and update strobe.
+   * - ``cfg_in``
+     - input
+     - Configuration chain, from ``cfg_out`` of the previous slice (the DAC's link at slice 0).
+   * - ``cfg_out``
+     - output
+     - Configuration chain, the ``calen`` bit of the slice's link, to ``cfg_in`` of the next slice
+       (the block's ``cfg_out`` at slice 63).
+   * - ``trim[3:0]``
+     - output
+     - Trim code from the holding register, to the channel's ``trim3`` to ``trim0``. Reset to 8.
+   * - ``calen``
+     - output
+     - Calibration enable from the holding register. Reset to 0. The channel macro has no input
+       for it yet.
+   * - ``vccd``, ``vssd``
+     - supply
+     - The slice's own digital supply, 1.8 V.
+
+.. list-table:: ``gerstrip_thrdac``, one for the block
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Description
+   * - ``dac7`` to ``dac0``
+     - input
+     - DAC code from the configuration chain's holding register, ``dac7`` the most significant
+       bit. Reset to 255.
+   * - ``iref``
+     - input
+     - 10 uA reference current.
+   * - ``ithr0`` to ``ithr63``
+     - output
+     - 64 cascoded PMOS copies of the DAC's current, each sourcing into one channel's ``ithr``.
+       Code 0 gives no current, and code 255 is designed to give about 10.6 uA, which sets about
+       4.2 fC at trim code 8 on the channel.
+   * - ``vdd``, ``vss``
+     - supply
+     - Analog supply.
+
+.. list-table:: ``gerstrip_biasbank``, one for the block
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Description
+   * - ``iref``
+     - input
+     - 10 uA reference current.
+   * - ``iref0`` to ``iref63``
+     - output
+     - 64 cascoded copies of the reference, each sourcing 10 uA into one channel's ``iref``.
+   * - ``vdd``, ``vss``
+     - supply
+     - Analog supply.
+
+Configuration chain
+~~~~~~~~~~~~~~~~~~~
+
+The configuration chain is 328 bits long (8 + 5 x 64). The DAC's 8-bit link is at its head, next
+to ``cfg_in``, and the 5-bit links of slice 0 to slice 63 follow in that order. Each rising edge of
+``cfg_clk`` with ``update`` low moves the whole chain one bit toward ``cfg_out`` and takes a new bit
+from ``cfg_in``, so the first bit that you send travels the farthest. A full load takes 328 cycles
+of ``cfg_clk``, 6.56 us at 50 MHz.
+
+.. list-table:: Links of the configuration chain
+   :header-rows: 1
+   :widths: 16 40 22 22
+
+   * - Link
+     - Bits, from the ``cfg_in`` side to the ``cfg_out`` side
+     - Chain positions
+     - Reset code
+   * - DAC
+     - ``dac0``, ``dac1`` ... ``dac7``
+     - 0 to 7
+     - 255
+   * - Slice k
+     - ``trim0``, ``trim1``, ``trim2``, ``trim3``, ``calen``
+     - 8 + 5k to 12 + 5k
+     - trim 8, ``calen`` 0
+
+Send the links in the reverse of their order in the chain, and each link most significant bit
+first. The stream therefore begins with slice 63 (``calen``, ``trim3``, ``trim2``, ``trim1``,
+``trim0``), goes on through slice 62 to slice 0 in the same way, and ends with the DAC code from
+``dac7`` to ``dac0``. For a chain of two slices with DAC code 48, slice 0 at trim 9 with
+calibration off and slice 1 at trim 6 with calibration on, the 18 bits go in this order:
+
+::
+
+    sent first                                              sent last
+    slice 1              slice 0              DAC
+    calen  trim3..trim0  calen  trim3..trim0  dac7..dac0
+    1      0 1 1 0       0      1 0 0 1       0 0 1 1 0 0 0 0
+
+Once the last bit is in, set ``update`` high for one rising edge of ``cfg_clk``. That edge copies
+every link into its holding register, which drives the codes. The links do not shift while
+``update`` is high, so the level on ``cfg_in`` at that edge is ignored. Because the codes change
+only at the update edge, you can shift the chain during an exposure or a readout without moving a
+threshold. A new code takes effect at the update edge, so give ``update`` between exposures.
+
+``cfg_out`` shows the bit at the far end of the chain. While you shift a new load in, the previous
+one comes out at ``cfg_out``, sampled at each rising edge of ``cfg_clk``, in the order in which it
+was sent. You can use this to check the chain before you give ``update``.
+
+``rst_n`` sets every link and every holding register to its reset code. Code 255 puts the threshold
+at the top of its range, so the block stays quiet until you load a code, and trim 8 adds nothing to
+the threshold.
+
+Counting and the count chain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A slice counts the rising edges of its channel's ``out``. The edge toggles a flop clocked by the
+``hit`` input itself, a two-flop synchroniser carries the toggle into the ``clk`` domain, and an
+edge detector turns each change into one count. A hit is counted at the third rising edge of ``clk``
+after its rising edge if ``expose`` is high at that edge, whatever the width of its pulse. A hit
+whose counting edge finds ``expose`` low is dropped.
+
+Two hits need at least two ``clk`` periods (20 ns at 100 MHz) between their rising edges. Closer
+hits can be lost, because when both rising edges fall between the same two rising edges of ``clk``
+the flop toggles back before it is sampled and neither hit is counted.
+
+The 16-bit counter stops at 65535 and never wraps, so a word of 65535 means 65535 hits or more.
+
+A rising edge of ``clk`` with ``latch`` high copies every counter into its shadow register and
+restarts each counter from that edge's own increment. A hit counted at the latch edge therefore
+opens the next line's count, and no hit is lost between lines. ``latch`` takes precedence over
+``shift`` at the same edge.
+
+After the latch edge, ``sdo`` already shows bit 15 of slice 0. Each rising edge of ``clk`` with
+``shift`` high moves the count chain one bit toward ``sdo``, and you sample ``sdo`` at that same
+edge. The words come out with slice 0 first, most significant bit first, then slice 1 and so on to
+slice 63. Shift edges 1 to 16 sample bits 15 to 0 of slice 0, edges 17 to 32 those of slice 1,
+and edge 1024 samples bit 0 of slice 63. A full readout takes 1024 shift cycles, 10.24 us at 100 MHz
+with ``shift`` held high. With ``shift`` low the chain holds, so you can pause the readout. Bits on
+``sdi`` enter behind slice 63's word and reach ``sdo`` after the 1024 bits of the block.
+
+Readout timing
+~~~~~~~~~~~~~~
+
+A line period holds an exposure, the latch that ends it and the readout of that line, which runs
+while the next exposure counts. With ``expose`` held high, the hits of every ``clk`` edge fall into
+exactly one line.
+
+.. list-table:: One line period
+   :header-rows: 1
+   :widths: 16 40 44
+
+   * - Step
+     - Control
+     - Length
+   * - Exposure
+     - ``expose`` high
+     - The line period
+   * - Latch
+     - ``latch`` high at one rising edge of ``clk``
+     - One ``clk`` period
+   * - Readout
+     - ``shift`` high
+     - 1024 ``clk`` periods, 10.24 us at 100 MHz, during the next exposure
+
+The line period must be at least 1025 ``clk`` periods (10.25 us at 100 MHz), because the next latch
+overwrites the shadow registers. In the drawing below, ``L`` is the latch edge and the shift edges
+are numbered from 1, and ``s0[15]`` is bit 15 of slice 0's word.
+
+::
+
+    edge             L        1        2        3                 1023     1024
+    clk     /‾‾‾\____/‾‾‾\____/‾‾‾\____/‾‾‾\____/‾‾‾\____   ...   /‾‾‾\____/‾‾‾\____/‾‾‾\____
+    expose  ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    latch   _/‾‾‾‾‾‾‾‾\______________________________________________________________________
+    shift   __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________________
+    sdo     ══════════X s0[15]═X s0[14]═X s0[13]═X s0[12]═  ...   ═X s63[0]═X sdi   ═════════
+
+Every input except ``hit`` changes after a rising edge of its clock and never before it. The
+slice is timed with the budgets below, counted from the rising edge at the slice's flops. Each
+minimum is 0 ns, so no input may change ahead of the edge. The controls get half a ``clk`` period,
+which leaves the other half for their spread along the row of 64 slices.
+
+.. list-table:: Timing of the ports
+   :header-rows: 1
+   :widths: 30 18 52
+
+   * - Port
+     - Clock edge
+     - Timing
+   * - ``expose``, ``latch``, ``shift``
+     - rising ``clk``
+     - Change after the edge and settle within 5.0 ns.
+   * - ``rst_n``
+     - rising ``clk``
+     - Assert at any time. Release it after a rising edge of ``clk``, settled within 5.0 ns, with
+       ``cfg_clk`` stopped, because the release is not timed against ``cfg_clk``.
+   * - ``sdo``
+     - rising ``clk``
+     - Changes after the latch edge and after each shift edge, and is sampled at the next rising
+       edge. The slice leaves 6.0 ns of the period for the wire and the receiver.
+   * - ``update``
+     - rising ``cfg_clk``
+     - Change after the edge and settle within 10.0 ns.
+   * - ``cfg_in``, ``cfg_out``
+     - rising ``cfg_clk``
+     - ``cfg_in`` changes after the edge and settles before the next one. ``cfg_out`` changes
+       after the edge and is sampled at the next one.
+   * - ``hit``
+     - none
+     - Asynchronous to both clocks, with rising edges at least two ``clk`` periods apart.
+
 Not met and not built
 ---------------------
 
@@ -286,6 +598,6 @@ its table above. The open items are these:
   it, which moves the untrimmed threshold against a trim made at 27 C. No row covers it yet.
 - The boost timer of the baseline holder does not discharge on a supply dropout and runs out on a
   supply ramp slower than about 25 us. The ``startup`` bench covers only a 10 us ramp from 0 V.
-- The 64-channel block (threshold DAC, bias bank, readout slices and their chains) is not built,
-  and with it the dark rate at the nominal threshold, the resolving time of two hits and the supply
-  current at the DAC's top code are not stated yet.
+- The threshold DAC and the bias bank of the 64-channel block are not built, and the block is not
+  assembled. With them, the dark rate at the nominal threshold, the resolving time of two hits and
+  the supply current at the DAC's top code are not stated yet.

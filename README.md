@@ -213,9 +213,33 @@ blocks and the benches built so far, and the rows still open stand in `signoff/p
 ## Readout logic
 
 Each channel of the 64-channel block feeds a readout slice (`rtl/gerstrip_slice.sv`), and
-`rtl/gerstrip_readout.sv` chains 64 slices behind the threshold DAC's configuration link. The
-`logic` bench of `signoff/gerstrip64.toml` compiles them with the testbenches in `benches/logic/`
-in Icarus Verilog and prints two figures:
+`rtl/gerstrip_readout.sv` chains 64 slices behind the threshold DAC's configuration link.
+
+### Driving the block
+
+The block runs on two clocks that are asynchronous to each other, `clk` (100 MHz) for counting and
+readout and `cfg_clk` (50 MHz) for the configuration. Drive every control from the rising edge of
+its clock. Release `rst_n` after a rising edge of `clk` with `cfg_clk` stopped. Reset leaves the DAC
+at code 255, the top of the threshold range, every trim code at 8 and calibration off.
+
+1. Load the configuration. With `update` low, clock 328 bits into `cfg_in` on `cfg_clk`, the far end
+   of the chain first (slice 63 down to slice 0, then the DAC code), and then hold `update` high for
+   one more rising edge. The codes change only at that edge, so you can load while the block counts.
+2. Expose. Hold `expose` high, and every slice counts its channel's hits in 16 bits, stopping at
+   65535.
+3. Latch. At the end of the line, hold `latch` high for one rising edge of `clk`. Every count moves
+   to its shadow register, and the counters start on the next line at once.
+4. Read out. Hold `shift` high for 1024 `clk` periods and sample `sdo` at each of those rising edges.
+   Slice 0's word comes first, most significant bit first. The readout takes 10.24 us at 100 MHz,
+   while the next line counts.
+
+The datasheet's section "64-channel block" gives the ports, the bit order of both chains and the
+timing.
+
+### Logic bench
+
+The `logic` bench of `signoff/gerstrip64.toml` compiles the slice and the chain with the
+testbenches in `benches/logic/` in Icarus Verilog and prints two figures:
 
 | Figure | What it counts |
 |---|---|
