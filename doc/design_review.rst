@@ -302,9 +302,13 @@ block drawn and extracted, each from the bench named in its row.
      - At the 1.0 fC threshold, 3.1 sigma of the noise at ss_hot, Rice's formula gives 83 to 206 kHz
        of noise counts a channel at ss_hot (review's hand calculation).
      - dark counts swamp low flux
-     - None yet: a dark-rate figure from ``.noise`` and a nominal threshold near 4 sigma come with
-       the shared threshold DAC.
-     - Open (``dark_rate`` in ``signoff/pending``)
+     - The nominal threshold moves to 1.30 fC (Ithr 2.75 uA, DAC code 66), about 4 sigma of the
+       noise at ss_hot, and the trim aims at it. The noise bench takes sigma and the zero-crossing
+       rate from the spectrum at the discriminator's pair (R27) and gives the noise counts at the
+       nominal threshold from Rice's formula.
+     - Project row ``dark_rate`` of ``signoff/gerstrip.toml`` (at most 10 kHz, every corner); the
+       seeded-noise check in ``doc/results/dark_rate_check.txt`` counted 8 firings where the formula
+       gave 42, so the row is an upper bound
    * - R19
      - A coupling budget of 0.5 fF is about 50 times too loose for a CMOS net: 0.5 fF from the hit's
        ``out`` into a neighbour's ``in`` injects 0.9 fC, about 45 % crosstalk.
@@ -325,22 +329,26 @@ block drawn and extracted, each from the bench named in its row.
        shifts only the shadow registers.
      - ``logic`` of ``signoff/gerstrip64.toml`` compares every code with its model on every clock
        while counts are read and while the configuration chain shifts with ``update`` low; the
-       transistor readout bench is open (``gerstrip64:spec:block_function_typical`` in
-       ``signoff/pending``)
+       transistor bench ``readout`` (row ``block_function_typical``) loads the codes through the
+       chain, counts during the shift and counts every code change after the load as an error
    * - R21
      - The threshold was Rth·(Ithr + Itrim) with code 8 adding 5.8 uA, so Ithr from 0 to 19 uA gave
        only 0.55 to 2.34 fC and overdrove the ``ith`` diode.
      - threshold range, headroom and spread fail
      - The trim is signed about code 8 and Rth is 17.7 kOhm, so Ithr alone sets the threshold (T1).
-       The DAC copies' matching comes with the shared DAC.
-     - as T1; the copies' spread is open with ``gerstrip_thrdac`` in ``signoff/pending``
+       The shared DAC gives 10/240 uA a code from its reference and 64 copies of 32/2 pfet mirrors
+       under lvt cascodes.
+     - as T1; rows ``thrdac_copy_spread`` (at most 1.5 %, 30 samples), ``thrdac_monotonic`` and
+       ``thrdac_headroom`` of ``signoff/gerstrip64.toml``, on the DAC's schematic
    * - R22
      - ``out`` is high about 47 ns at 2 fC, a paralysable dead time that loses 4.6 % of photons at a
        1 MHz Poisson rate, so "every hit counted at 1 MHz" cannot hold.
      - count-rate claim false
-     - None yet: the resolving time is to be stated at every corner and the Poisson loss given from
-       the model.
-     - Open (``resolving_time`` in ``signoff/pending``)
+     - The resolving time (the least spacing at which two 2 fC hits both count) is stated at every
+       corner from a spacing scan, and the model gives the loss at 1 MHz from it. The count bench
+       holds a pair at the corner's resolving time plus 10 %.
+     - ``resolving`` of ``signoff/checks/once.toml`` (``doc/results/resolving_time.txt``); the pair
+       in ``count`` of ``signoff/gerstrip64.toml`` (row ``count_errors``)
    * - R23
      - The preamplifier was drawn 100.1 um wide, over a 100 um pitch that must also hold half of two
        shared rails, shields and tap rows.
@@ -358,5 +366,5 @@ block drawn and extracted, each from the bench named in its row.
      - Each channel draws Ithr plus about 2.5 times (Ithr + Itrim) from ``vdd``, about 1.51 mA at the
        DAC's top code with trim 15.
      - minor: supply at the top threshold
-     - None yet: the datasheet is to state the supply at the top threshold.
-     - Open (``supply_top_threshold`` in ``signoff/pending``)
+     - The supply bench also runs at Ithr 10.6 uA with trim 15, and the datasheet states it.
+     - Project row ``supply_current_top`` of ``signoff/gerstrip.toml`` (reported)

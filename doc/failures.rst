@@ -673,3 +673,24 @@ Clock groups doubled by the post-CTS hook
 The post-CTS hook reads the slice's SDC again so that the port delays count from the built tree,
 and the written constraints then held the asynchronous groups twice (``group1`` and ``group2``).
 The groups are now named, so the second read replaces the first.
+
+Slices that never counted on transistors
+----------------------------------------
+
+The first run of the count bench (``signoff sim signoff/gerstrip64.toml count --corner tt``) read
+zero counts in every slice, although the centre channel's ``out`` rose to 1.80 V on each 2 fC hit.
+The bench held ``rst_n`` low from time zero, and Icarus gives a level that starts low no falling
+edge, so the toggle flops, which only ``out`` clocks, stayed unknown and no toggle was seen. The
+count and readout benches now assert reset 5 ns after time zero, as the logic bench does. The next
+run counted every hit.
+
+Noise counts from the pair's static offset
+------------------------------------------
+
+The first form of the dark rate took the threshold as the static offset between the pair's inputs
+(``sense`` against ``ref``), which reads 0.75 fC at Ithr 2.0 uA where the pulse scan of the
+``threshold`` bench gives 1.00 fC, because a pulse must overdrive the comparator to fire it. On a
+seeded-noise transient (``doc/results/dark_rate_check.txt``) Rice's formula with that offset
+predicted about 160 firings in 100 us, and with the pulse-scanned threshold 42, against 8 counted.
+The dark-rate row now takes the nominal threshold in charge, which the trim sets for shaped pulses,
+and is an upper bound by about five times at that level of noise.

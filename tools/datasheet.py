@@ -24,6 +24,7 @@ from gerstrip.crosstalk import CrosstalkError, charge_centroid  # noqa: E402
 from gerstrip import model as channel_model  # noqa: E402
 from gerstrip import trimprocedure  # noqa: E402
 from gerstrip.model import CROSSTALK_BAND_HZ  # noqa: E402
+from gerstrip.trim import TARGET_FC  # noqa: E402
 from gerstrip.waveform import WaveformError, read_waveform  # noqa: E402
 
 DEFAULT_RUNS = Path("build/signoff")
@@ -813,6 +814,29 @@ def plot_noise(pyplot, stamp, channel_run, noise_corners, path):
     save(pyplot, figure, path, stamp, "spec/noise/*/post.log and spec/values.csv")
 
 
+def plot_counting(pyplot, stamp, channel_run, corners, path):
+    thresholds = np.linspace(0.8, 2.0, 121)
+    figure, (dark_axis, efficiency_axis) = pyplot.subplots(2, 1, sharex=True, figsize=(WIDTH_INCHES, 4.4))
+    for corner, colour in zip(corners, CORNER_COLOURS):
+        figures = read_printed_figures(channel_run / "spec" / "noise" / corner / "post.log",
+                                       ("decision_sigma_e", "zero_crossing_mhz"))
+        sigma = figures["decision_sigma_e"] * channel_model.ELECTRON_FC
+        upcrossings = figures["zero_crossing_mhz"] * 1e6 / 2
+        dark = [channel_model.noise_count_rate(upcrossings, sigma, threshold) for threshold in thresholds]
+        found = [channel_model.efficiency(2.0, sigma, threshold) for threshold in thresholds]
+        dark_axis.semilogy(thresholds, dark, color=colour, label=f"{corner}, sigma {sigma:.3f} fC")
+        efficiency_axis.plot(thresholds, found, color=colour)
+    for axis in (dark_axis, efficiency_axis):
+        axis.axvline(TARGET_FC, color="0.5", linewidth=0.8)
+    dark_axis.set_ylim(1e-2, 1e8)
+    dark_axis.set_ylabel("noise counts (1/s)")
+    dark_axis.legend(loc="upper right")
+    dark_axis.set_title(f"Rice's formula at the discriminator's pair, nominal threshold {TARGET_FC} fC")
+    efficiency_axis.set_ylabel("2 fC hits counted")
+    efficiency_axis.set_xlabel("threshold (fC)")
+    save(pyplot, figure, path, stamp, "spec/noise/*/post.log")
+
+
 def plot_linearity(pyplot, stamp, channel_run, corner, path):
     folder = channel_run / "spec" / "linearity" / corner
     charges = read_charges(folder / "run.sp") * 1e15
@@ -1151,6 +1175,8 @@ def run_plots(pyplot, stamp, channel, channel_run, core, output):
          lambda path: plot_noise(pyplot, stamp, channel_run, noise_corners, path)),
         ("linearity.png", "linearity", run_name, core,
          lambda path: plot_linearity(pyplot, stamp, channel_run, linearity_corners[0], path)),
+        ("counting.png", "noise counts and efficiency for 2 fC hits against the threshold", run_name, core,
+         lambda path: plot_counting(pyplot, stamp, channel_run, list(noise_corners), path)),
     ], output)
 
 
