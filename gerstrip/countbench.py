@@ -25,7 +25,7 @@ TAIL_NS = 300.0
 NOMINAL_CODE = 66
 
 # Least spacing at which two 2 fC hits both count, from the spacing scan of gerstrip.resolving
-RESOLVING_NS = {"tt": 64.0, "ss_hot": 0.0, "ss_cold": 65.0, "ff_cold": 0.0}
+RESOLVING_NS = {"tt": 64.0, "ss_hot": 68.0, "ss_cold": 65.0, "ff_cold": 59.0}
 PAIR_MARGIN = 1.1
 
 WINDOW_LINE = re.compile(r"^window (\d+) counts (\d+) (\d+) (\d+)\s*$", re.MULTILINE)
