@@ -54,7 +54,7 @@ Pins
      - 10 uA into a diode-connected NMOS
    * - ``ithr``
      - current input
-     - global threshold current, 2.0 uA for 1.0 fC at code 8, 0 to 10.6 uA for about 0.1 to 4.2 fC
+     - global threshold current, 2.75 uA for the nominal 1.30 fC at code 8, 0 to 10.6 uA for about 0.1 to 4.2 fC
    * - ``vdd``, ``vss``
      - supply
      - 1.62 to 1.98 V
@@ -76,7 +76,8 @@ Using the channel
 -----------------
 
 Bias and threshold
-   Drive ``iref`` with 10 uA and ``ithr`` with 2.0 uA for a threshold of 1.0 fC. The bias cell
+   Drive ``iref`` with 10 uA and ``ithr`` with 2.75 uA for the nominal threshold of 1.30 fC, about
+   4 sigma of the noise at ss_hot. In the 64-channel block this is DAC code 66. The bias cell
    mirrors both currents and filters every line that it sends to an amplifier below 100 kHz.
    ``ithr`` is global, so it moves the threshold of every channel that it feeds. At code 8 the
    threshold follows ``ithr`` alone, from 0.13 fC with no current to 4.19 fC at 10.6 uA
@@ -101,7 +102,7 @@ Power-up
 Trim procedure
    The tester trims each channel once at 27 C. It scans the charge on ``cal`` at codes 4, 8 and 15,
    counts the pulses on ``out``, fits an error function to each S-curve, and takes the code whose
-   fitted 50 % point is nearest 1.0 fC from the line through the 50 % points. A last scan at the
+   fitted 50 % point is nearest 1.30 fC from the line through the 50 % points. A last scan at the
    chosen code confirms it. At code 4 the threshold is close to the noise, so noise alone fires in
    part of the injections and that scan gives no 50 % point for some channels. Those channels are
    trimmed from codes 8 and 15. ``python3 -m gerstrip.trimprocedure`` runs this procedure on noisy
@@ -298,7 +299,8 @@ in from ``cfg_in``.
 The slice is written in SystemVerilog (``rtl/gerstrip_slice.sv``), and ``rtl/gerstrip_readout.sv``
 chains 64 slices behind the DAC's configuration link. The slice is hardened with the OpenROAD flow
 for sky130hd in a die 100 um wide, so 64 slices abut in a row beside the channels, and it runs from
-its own ``vccd`` and ``vssd``. The threshold DAC and the bias bank are not built yet.
+its own ``vccd`` and ``vssd``. The threshold DAC and the bias bank are transistor schematics
+(``cells/gerstrip_thrdac.spice``, ``cells/gerstrip_biasbank.spice``) and are not drawn yet.
 
 Ports
 ~~~~~
@@ -581,6 +583,155 @@ which leaves the other half for their spread along the row of 64 slices.
      - none
      - Asynchronous to both clocks, with rising edges at least two ``clk`` periods apart.
 
+Threshold DAC and bias bank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The DAC's 10 uA reference flows into 48 unit sinks, so a unit carries 10/48 uA. The code switches
+255 matched units, in binary groups, into a master of five copy cells, and each of the 64 copies
+sources 255/240 of 10 uA at code 255 (41.7 nA a code). Every copy is a 32/2 pfet mirror under an
+lvt cascode, and the mirrors' gate line runs through 300 kOhm, which with the copies' gates keeps
+its noise bandwidth under 50 kHz. Its noise reaches every channel alike. The bias bank is built
+the same way with 20/2 mirrors at 10 uA. Neither cell biases itself, so neither needs a start-up.
+
+A code load settles slowly through the line's filter: in the ``readout`` bench the centre
+channel's ``ithr`` pin was 621.1 mV 25 us after the load and 622.2 mV at 29.4 us, against 535 mV
+at 5 us. Load the DAC code once before a scan.
+
+Each channel draws more from ``vdd`` as the threshold rises, because the threshold current flows
+through its mirrors. At the DAC's top code with trim 15 a channel draws 1.460 mA at tt and 1.483 mA
+at ff_cold with its references, against 1.432 mA at the nominal threshold (rows ``supply_current``
+and ``supply_current_top`` of ``signoff/gerstrip.toml``, same run). 64 channels then draw 93.4 mA at
+tt at the top code, the DAC's and the bank's copies included. The two cells' own master and
+cascode branches add under 0.1 mA (the DAC's master carries 53 uA at code 255).
+
+The figures below come from ``signoff run signoff/gerstrip64.toml`` in ``.ci/run`` on the DAC's and
+the bank's schematics, the mismatch rows at tt with 30 samples:
+
+.. list-table:: Threshold DAC and bias bank, schematic
+   :header-rows: 1
+   :widths: 46 24 30
+
+   * - Figure
+     - Limit
+     - Result
+   * - DAC full scale, mean of the 64 copies at code 255
+     - 9.54 to 11.66 uA
+     - 10.49 uA (ss_cold) to 10.63 uA (ff_cold), 10.60 uA at tt
+   * - DAC code steps at which any copy's current falls, 30 samples
+     - 0
+     - 0 in every sample
+   * - Worst DNL, 30 samples
+     - none
+     - 0.40 LSB
+   * - Copy spread at code 255, rms over mean, 30 samples
+     - at most 1.5 %
+     - 0.69 to 1.17 %
+   * - The same as a threshold spread at the input
+     - reported
+     - 0.028 to 0.048 fC
+   * - Noise bandwidth of the copies' gate line
+     - at most 100 kHz
+     - 38.5 to 48.1 kHz
+   * - Bias bank mean
+     - 9 to 11 uA
+     - 9.76 uA (ss_cold) to 9.99 uA
+   * - Bias bank copy spread, 30 samples
+     - at most 2 %
+     - 0.76 to 1.18 %
+   * - Least headroom of every DAC and bank device, code 255, into the channels' diodes
+     - at least 100 mV
+     - 134.5 mV (ss_cold)
+
+Counting
+~~~~~~~~
+
+The nominal threshold is 1.30 fC at DAC code 66 and trim code 8, about 4 sigma of the noise at
+ss_hot. The noise counts at that threshold come from Rice's formula with the rms noise and the
+zero-crossing rate of the spectrum at the discriminator's pair (row ``dark_rate``, noise bench of
+``signoff/gerstrip.toml``). ``counting.png`` gives the noise counts and the share of 2 fC hits that
+cross the threshold against the threshold, from the same spectra. The figures below come from the
+noise bench in ``.ci/run`` of commit fc63924, with every channel block extracted. At ff_cold the
+bench's operating point converged only through ngspice's transient operating point.
+
+.. list-table:: Noise at the discriminator's pair and counts at 1.30 fC, every block extracted
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Noise at the pair, rms
+     - 1553 e (0.249 fC)
+     - 1801 e (0.288 fC)
+     - 1257 e (0.201 fC)
+     - 1259 e (0.202 fC)
+   * - Zero-crossing rate
+     - 69.7 MHz
+     - 57.0 MHz
+     - 81.2 MHz
+     - 79.4 MHz
+   * - Nominal threshold in sigmas
+     - 5.23
+     - 4.51
+     - 6.46
+     - 6.44
+   * - Noise counts, Rice's formula (row ``dark_rate``, at most 10 kHz)
+     - 41 Hz
+     - 1.11 kHz
+     - 0.036 Hz
+     - 0.038 Hz
+   * - 2 fC hits that cross, Gaussian noise
+     - 99.76 %
+     - 99.24 %
+     - 99.97 %
+     - 99.97 %
+
+The limit of 10 kHz is a tenth of the counts of a strip behind an object that passes 10 % of a
+1 MHz flux, so the noise counts add under 5 % to that strip's Poisson noise. The rate at ss_hot
+holds it with a margin of nine times. The noise at the pair is lower than the ENC at ``sh2``
+(2035 e at ss_hot), because the pair's input resistor and gate capacitance filter the noise above
+the shaper's band.
+
+.. figure:: datasheet/counting.png
+
+   Noise counts and the share of 2 fC hits counted against the threshold, at tt and ss_hot. The
+   grey line is the nominal threshold.
+
+A seeded-noise transient on the channel's schematic at tt counted 8 firings in 100 us where the
+formula predicted 42 for the same noise, with the threshold at 2.8 sigma
+(``doc/results/dark_rate_check.txt``). A noise excursion needs more overdrive than a shaped pulse
+of the same height, so the formula overstates the rate, by about five times there.
+
+A hit that arrives while ``out`` is still high gives no new edge and stretches the pulse, so the
+channel is a paralysable counter whose dead time is the resolving time below. The least spacing at
+which two 2 fC hits both count comes from a scan of pairs (``doc/results/resolving_time.txt``). The
+model's loss at a Poisson rate n is 1 - exp(-n x resolving time).
+
+.. list-table:: Resolving time of two 2 fC hits, channel blocks extracted, DAC and bank schematic
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Resolving time
+     - 64 ns
+     - 68 ns
+     - 65 ns
+     - 59 ns
+   * - Loss at 1 MHz, model
+     - 6.20 %
+     - 6.57 %
+     - 6.29 %
+     - 5.73 %
+
+The ``count`` bench holds one pair at the corner's resolving time plus 10 % beside single 2 fC hits
+and 0.5 fC hits, on three channels with the slices co-simulated, and counts no error at any corner.
+
 Not met and not built
 ---------------------
 
@@ -598,6 +749,9 @@ its table above. The open items are these:
   it, which moves the untrimmed threshold against a trim made at 27 C. No row covers it yet.
 - The boost timer of the baseline holder does not discharge on a supply dropout and runs out on a
   supply ramp slower than about 25 us. The ``startup`` bench covers only a 10 us ramp from 0 V.
-- The threshold DAC and the bias bank of the 64-channel block are not built, and the block is not
-  assembled. With them, the dark rate at the nominal threshold, the resolving time of two hits and
-  the supply current at the DAC's top code are not stated yet.
+- The 64-channel block is not assembled as one netlist or layout. Its parts are simulated in
+  three-channel cuts, the threshold DAC and the bias bank are not drawn, and the top logic that
+  holds the DAC's configuration link and would gate the calibration pulse with each slice's
+  ``calen`` is not hardened. The channel macro has no input for ``calen`` yet.
+- At ff_cold the neighbours' ``sh2`` still settle when the crosstalk bench's hit comes, so the
+  crosstalk read there moves with the channels' operating point.

@@ -306,9 +306,10 @@ block drawn and extracted, each from the bench named in its row.
        noise at ss_hot, and the trim aims at it. The noise bench takes sigma and the zero-crossing
        rate from the spectrum at the discriminator's pair (R27) and gives the noise counts at the
        nominal threshold from Rice's formula.
-     - Project row ``dark_rate`` of ``signoff/gerstrip.toml`` (at most 10 kHz, every corner); the
-       seeded-noise check in ``doc/results/dark_rate_check.txt`` counted 8 firings where the formula
-       gave 42, so the row is an upper bound
+     - Project row ``dark_rate`` of ``signoff/gerstrip.toml`` (at most 10 kHz, every corner): 1.11 kHz
+       at ss_hot and 41 Hz at tt in ``.ci/run`` of fc63924; the seeded-noise check in
+       ``doc/results/dark_rate_check.txt`` counted 8 firings where the formula gave 42, so the row is
+       an upper bound
    * - R19
      - A coupling budget of 0.5 fF is about 50 times too loose for a CMOS net: 0.5 fF from the hit's
        ``out`` into a neighbour's ``in`` injects 0.9 fC, about 45 % crosstalk.
@@ -338,8 +339,9 @@ block drawn and extracted, each from the bench named in its row.
      - The trim is signed about code 8 and Rth is 17.7 kOhm, so Ithr alone sets the threshold (T1).
        The shared DAC gives 10/240 uA a code from its reference and 64 copies of 32/2 pfet mirrors
        under lvt cascodes.
-     - as T1; rows ``thrdac_copy_spread`` (at most 1.5 %, 30 samples), ``thrdac_monotonic`` and
-       ``thrdac_headroom`` of ``signoff/gerstrip64.toml``, on the DAC's schematic
+     - as T1; rows ``thrdac_copy_spread`` (at most 1.5 %, 30 samples: 0.69 to 1.17 %),
+       ``thrdac_monotonic`` (0 in every sample) and ``thrdac_headroom`` (134.5 mV at ss_cold) of
+       ``signoff/gerstrip64.toml``, on the DAC's schematic, ``.ci/run`` of fc63924
    * - R22
      - ``out`` is high about 47 ns at 2 fC, a paralysable dead time that loses 4.6 % of photons at a
        1 MHz Poisson rate, so "every hit counted at 1 MHz" cannot hold.
@@ -347,8 +349,9 @@ block drawn and extracted, each from the bench named in its row.
      - The resolving time (the least spacing at which two 2 fC hits both count) is stated at every
        corner from a spacing scan, and the model gives the loss at 1 MHz from it. The count bench
        holds a pair at the corner's resolving time plus 10 %.
-     - ``resolving`` of ``signoff/checks/once.toml`` (``doc/results/resolving_time.txt``); the pair
-       in ``count`` of ``signoff/gerstrip64.toml`` (row ``count_errors``)
+     - ``resolving`` of ``signoff/checks/once.toml`` (``doc/results/resolving_time.txt``): 59 ns
+       (ff_cold) to 68 ns (ss_hot), a loss of 5.7 to 6.6 % at 1 MHz; the pair in ``count`` of
+       ``signoff/gerstrip64.toml`` (row ``count_errors``, 0 at every corner)
    * - R23
      - The preamplifier was drawn 100.1 um wide, over a 100 um pitch that must also hold half of two
        shared rails, shields and tap rows.
@@ -367,4 +370,5 @@ block drawn and extracted, each from the bench named in its row.
        DAC's top code with trim 15.
      - minor: supply at the top threshold
      - The supply bench also runs at Ithr 10.6 uA with trim 15, and the datasheet states it.
-     - Project row ``supply_current_top`` of ``signoff/gerstrip.toml`` (reported)
+     - Project row ``supply_current_top`` of ``signoff/gerstrip.toml`` (reported): 1.438 to
+       1.483 mA, 1.460 mA at tt, in ``.ci/run`` of fc63924

@@ -188,3 +188,11 @@ def test_output_noise_of_a_noise_log(tmp_path):
     log.write_text("# output noise 15,004.9 uV rms\n")
     with pytest.raises(DatasheetError):
         datasheet.read_output_noise(log)
+
+
+def test_views_of_the_block_benches():
+    configuration = datasheet.read_configuration(ROOT / "signoff" / "gerstrip64.toml")
+    assert datasheet.bench_cells(configuration, "logic") == []
+    assert datasheet.bench_cells(configuration, "bank") == ["gerstrip_biasbank"]
+    assert "gerstrip_thrdac" in datasheet.bench_cells(configuration, "count")
+    assert not datasheet.bench_uses_blocks(configuration, "flow")

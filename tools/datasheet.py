@@ -35,7 +35,7 @@ COMMAND = "make datasheet"
 CHANNEL = "gerstrip"
 CONFIGURATIONS = ("gerstrip", "gerstrip_crossings", "gerstrip_channel", "gerstrip_preamp",
                   "gerstrip_integrator1", "gerstrip_integrator2", "gerstrip_baseline",
-                  "gerstrip_discriminator", "gerstrip_trimdac", "gerstrip_bias")
+                  "gerstrip_discriminator", "gerstrip_trimdac", "gerstrip_bias", "gerstrip64")
 MACRO = "gerstrip_channel"
 ARRAY = "gerstrip_array3"
 CELLS = ROOT / "cells"
@@ -377,20 +377,37 @@ def figure_cells(row, figures, corners, path):
     return cells, [figures.corners[corner] for corner in row.corners]
 
 
-def bench_uses_blocks(configuration, bench_name):
-    """Whether a bench simulates any block of the library."""
+def bench_cells(configuration, bench_name):
+    """Blocks of the library that a bench names, its cell list or the subcircuits that its deck calls."""
     bench = configuration.benches.get(bench_name)
     if bench is None:
         raise DatasheetError(f"{configuration.path}: no [[bench]] {bench_name}")
     if "cell" in bench:
         cells = [bench["cell"]] if isinstance(bench["cell"], str) else bench["cell"]
-        return bool(set(cells) & set(configuration.cells))
-    deck = ROOT / bench.get("deck", "")
+        return [cell for cell in cells if cell in configuration.cells]
+    if "deck" not in bench:
+        # A command that no corner bears on (logic, flow) simulates no analog block
+        return []
+    deck = ROOT / bench["deck"]
     try:
         text = deck.read_text()
     except OSError as error:
         raise DatasheetError(f"cannot read the deck of bench {bench_name}: {error}") from None
-    return "cells/" in text or any(cell in text for cell in configuration.cells)
+    named = [cell for cell in configuration.cells if re.search(rf"\b{cell}\b", text)]
+    # The channel's top file calls every drawn block
+    if "cells/gerstrip_channel.spice" in text:
+        named += [cell for cell in configuration.drawn if cell not in named]
+    return named
+
+
+def bench_uses_blocks(configuration, bench_name):
+    """Whether a bench simulates any block of the library."""
+    bench = configuration.benches.get(bench_name, {})
+    if "deck" in bench and "cell" not in bench:
+        text = (ROOT / bench["deck"]).read_text()
+        if "cells/" in text:
+            return True
+    return bool(bench_cells(configuration, bench_name))
 
 
 def core_view(configuration, report):
@@ -419,7 +436,16 @@ def row_view(configuration, report, row):
     if row.bench == MODEL_BENCH:
         name = row.figure.split(".", 1)[1]
         return f"model against {core}" if name in COMPARISON_FIGURES else f"model, fitted to {core}"
-    return core if bench_uses_blocks(configuration, row.bench) else "schematic"
+    bench = configuration.benches.get(row.bench, {})
+    if "no_corners" in bench:
+        return "logic"
+    if not bench_uses_blocks(configuration, row.bench):
+        return "schematic"
+    cells = bench_cells(configuration, row.bench)
+    undrawn = sorted(set(cells) - set(configuration.drawn))
+    if undrawn and set(cells) & set(configuration.drawn):
+        return f"{core}, {' and '.join(undrawn)} schematic"
+    return core if not undrawn else "schematic"
 
 
 def check_report(configuration, report, row, status):

@@ -34,45 +34,47 @@ and `vss` rails. Every channel bench simulates all seven blocks from their netli
 Magic, with the wiring between blocks as capacitance read from the macro's extraction
 (`tools/wireloads.py`). Crosstalk also runs on three abutted channels extracted whole
 (`gerstrip_array3`), with the wiring between blocks and between neighbours. The figures below come
-from one run of `.ci/run` on a fresh clone with an empty HOME on commit 9fc1aec, which took 37 min
-24 s on 8 cores with the configurations three at a time. The "Model" figures come from the Python
+from one run of `.ci/run` on a fresh clone with an empty HOME on commit fc63924, which took 49 min
+on 8 cores with the configurations three at a time. The "Model" figures come from the Python
 model (`gerstrip/model.py`), fitted at each corner by the `model` bench to an AC run of the
 extracted preamplifier and integrators.
 
 | Row | Limit | Every block extracted, worst (corner) | Status |
 |---|---|---|---|
-| Crosstalk, 2 fC | at most 15 % | 8.11 to 8.74 %, 8.74 % (tt) | met |
-| Crosstalk on the array extracted whole | at most 15 % | 8.38 to 9.10 %, 9.10 % (ff_cold) | met |
-| Crosstalk, stretch | at most 8 % | 8.74 % (tt) | missed (stretch) |
-| Peaking time from the charge centroid | 18 to 30 ns | 20.78 to 27.48 ns, 23.68 ns at tt | met |
+| Crosstalk, 2 fC | at most 15 % | 8.38 to 9.14 %, 9.14 % (ff_cold) | met |
+| Crosstalk on the array extracted whole | at most 15 % | 8.38 to 9.14 %, 9.14 % (ff_cold) | met |
+| Crosstalk, stretch | at most 8 % | 9.14 % (ff_cold) | missed (stretch) |
+| Peaking time from the charge centroid | 18 to 30 ns | 20.43 to 27.48 ns, 23.68 ns at tt | met |
 | Pulse errors, three strips, 2 fC | 0 | 0 at every corner | met |
 | Wrong responses, whole-channel sequence | 0 | 0 (tt) | met |
 | Preamplifier phase margin, sensor load | at least 50 deg | 101.1 deg (ss_hot) | met |
 | Integrator1 phase margin | at least 50 deg | 68.8 deg (ss_cold) | met |
-| Integrator2 phase margin | at least 50 deg | 60.7 deg (ss_hot) | met |
+| Integrator2 phase margin | at least 50 deg | 61.0 deg (ss_hot) | met |
 | Baseline holder phase margin | at least 50 deg | 78.4 deg (ff_cold) | met |
 | ENC (.noise estimate, three-strip sensor) | at most 2200 e at ss_hot | 2035 e | met |
-| ENC, stretch | at most 1500 e at tt | 1749 e | missed (stretch) |
-| Linearity 0.5 to 8 fC | within 5 % at ss_cold | 1.37 % | met |
-| Threshold spread after trim (30 samples, tt) | at most 0.07 fC rms | 0.021 fC | met |
-| Trim code needed (30 samples, tt) | -0.5 to 15.5 | 5.49 to 10.03 | met |
-| Threshold spread before trim (30 samples, tt) | reported; project row at most 0.10 fC | 0.081 fC | met |
-| Supply current, one channel | at most 1.5 mA at tt | 1.430 mA | met |
-| Model crosstalk against transistors | within 3 pp | 1.45 pp (ff_cold), 0.42 pp at tt | met |
+| ENC, stretch | at most 1500 e at tt | 1748 e | missed (stretch) |
+| Linearity 0.5 to 8 fC | within 5 % at ss_cold | 1.35 % | met |
+| Threshold spread after trim to 1.30 fC (30 samples, tt) | at most 0.07 fC rms | 0.023 fC | met |
+| Trim code needed (30 samples, tt) | -0.5 to 15.5 | 5.28 to 10.41 | met |
+| Threshold spread before trim (30 samples, tt) | reported; project row at most 0.10 fC | 0.090 fC | met |
+| Supply current, one channel, nominal threshold | at most 1.5 mA at tt | 1.432 mA | met |
+| Model crosstalk against transistors | within 3 pp | 0.43 pp (ff_cold), 0.41 pp at tt | met |
 | Coupling from `out` or a trim line to any `in`, `sh1`, `sh2` (array, project) | at most 0.01 fF | 0.0067 fF, `out_0` to channel 0's `sh2` | met |
 | Coupling from an analog net to a neighbour's `in`, `sh1`, `sh2` (array, project) | at most 0.5 fF | none written; the extraction writes couplings down to 0.0010 fF | met |
 | Preamplifier open-input margin (project) | at least 50 deg | 55.8 deg (ss_hot) | met |
 | Preamplifier Kv (project) | at least 150 | 170.5 (ff_cold) | met |
 | Preamplifier gain-bandwidth in the crosstalk band (project, model fit) | at least 3.5 GHz | 4.10 GHz (ss_hot) | met |
-| Least headroom, trim code 15, Ithr for 1 and 4 fC (project) | at least 100 mV | 102 mV (ss_cold) | met |
-| Baseline move on a code step (project) | under 1 mV | 0.030 mV (ss_hot) | met |
+| Least headroom, trim code 15, nominal Ithr and Ithr for 4 fC (project) | at least 100 mV | 102 mV (ss_cold) | met |
+| Baseline move on a code step (project) | under 1 mV | 0.067 mV (ff_cold) | met |
 | Wrong responses after power-up (project) | 0 | 0 at every corner | met |
 | Settling after power-up (project, stretch) | at most 50 us | 60.0 us (ss_hot), 30 to 42 us elsewhere | missed (stretch) |
 | Hits with a second pulse under noise (project) | 0 | 0 at every corner | met |
-| Threshold at code 8, Ithr 2.0 uA, untrimmed (project, reported) | none | 0.98 to 1.03 fC | reported |
+| Threshold at code 8, Ithr 2.75 uA, untrimmed (project, reported) | none | 1.28 to 1.33 fC | reported |
+| Noise counts at the nominal 1.30 fC threshold, Rice's formula (project) | at most 10 kHz | 1.11 kHz (ss_hot), 41 Hz at tt | met |
+| Supply current at the DAC's top code with trim 15 (project, reported) | none | 1.438 to 1.483 mA, 1.460 mA at tt | reported |
 
 At the crossed corners (`signoff/gerstrip_crossings.toml`, same run) the peaking time is 29.73 ns
-with fast transistors and slow passives at 1.62 V and 105 C and 18.68 ns with slow transistors and
+with fast transistors and slow passives at 1.62 V and 105 C and 18.58 ns with slow transistors and
 fast passives at 1.98 V and -40 C, crosstalk is 10.02 % and 8.12 %, the channel fires on the hit at
 both, the least loop margin is 55.2 deg (open input) and the least headroom 110.1 mV. The fast side
 keeps only 0.27 ns of peaking margin, so the peaking-time select is still listed.
@@ -105,8 +107,9 @@ abstract (`build/lef/gerstrip_channel.lef`) and the three-channel array, the mid
 The blocks fill 64 % of the macro. In the same run the array's extraction took 52 s, and its
 transient 4 min 43 s to 6 min 20 s a corner (ff_cold the longest), beside two other configurations
 on the 8 cores; run alone (`signoff run signoff/gerstrip_channel.toml`, 6 cores) the transients took
-1 min 45 s to 2 min 24 s. The whole configuration took 8 min 2 s. The longest
-configuration is `signoff/gerstrip.toml` (35 min 11 s), whose trim bench simulates 30 mismatch
+1 min 45 s to 2 min 24 s. The whole configuration took 8 min 2 s in the run of 9fc1aec and 13 min 53 s
+in that of fc63924. The longest
+configuration is `signoff/gerstrip.toml` (45 min 48 s in the run of fc63924, beside `signoff/gerstrip64.toml`'s 20 min 9 s), whose trim bench simulates 30 mismatch
 samples of about 40 transients each on the extracted channel. The extracted channel holds 701
 devices against about 200 in the schematics, because each finger and dummy is a device, so each
 transient takes about 3.7 s.
@@ -160,7 +163,7 @@ steps took 83 s (`runtime_s`, the sum of the times that the steps log) and the w
 | `out` | CMOS output | high while the shaper is past threshold |
 | `trim3..trim0` | CMOS inputs | static trim code, 0 to 15; code 8 adds nothing and a higher code raises the threshold |
 | `iref` | current input | 10 uA into a diode-connected NMOS |
-| `ithr` | current input | global threshold current, 2.0 uA for 1.0 fC at trim code 8, 0 to 10.6 uA for about 0.1 to 4.2 fC |
+| `ithr` | current input | global threshold current, 2.75 uA for the nominal 1.30 fC at trim code 8, 0 to 10.6 uA for about 0.1 to 4.2 fC |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 
 ## Commands
@@ -178,7 +181,7 @@ flow/run.sh   # harden the readout slice with the OpenROAD flow and print its sl
 `make trim-procedure` runs the tester's trim procedure on 1000 noisy model channels and writes its
 printout to `doc/results/trim_procedure.txt`. It reads the ENC, the peaking time and the 30 samples'
 threshold edges at tt from a finished sign-off run in `build/signoff/gerstrip`, so run `make
-signoff` first (or point `RUNS=` at another folder of runs). Each channel is scanned in charge at codes 4, 8 and 15, the code for 1.0 fC is
+signoff` first (or point `RUNS=` at another folder of runs). Each channel is scanned in charge at codes 4, 8 and 15, the code for 1.30 fC is
 taken from the fitted 50 % points, and a last S-curve is taken at that code. Add `--csv DIR` to
 `python3 -m gerstrip.trimprocedure` for the per-channel table and a few S-curves.
 
@@ -203,12 +206,81 @@ edited here. Each configuration includes its own:
 | `signoff/gerstrip_preamp.toml`, `signoff/gerstrip_integrator1.toml`, `signoff/gerstrip_integrator2.toml`, `signoff/gerstrip_baseline.toml` | analog | each block drawn and extracted, with its loop margin |
 | `signoff/gerstrip_discriminator.toml`, `signoff/gerstrip_trimdac.toml` | analog | each block drawn and extracted, on the three-strip bench |
 | `signoff/gerstrip_bias.toml` | analog | the bias cell drawn and extracted, on the supply current |
-| `signoff/gerstrip64.toml` | models | the 64-channel block; so far only the readout logic's bench |
+| `signoff/gerstrip64.toml` | models | the 64-channel block: counting on three transistor channels with the slices co-simulated, the readout sequence, the threshold DAC and the bias bank, the readout logic's bench and the slice's flow |
 
 `make signoff` runs the configurations three at a time (`SIGNOFF_JOBS`) and prints each one's
 report whole, with the time it took, once it ends. `signoff/gerstrip64.limits.toml` locks the rows
-of the 64-channel block. Its configuration `signoff/gerstrip64.toml` holds the drawn channel
-blocks and the benches built so far, and the rows still open stand in `signoff/pending`.
+of the 64-channel block. `signoff/checks/once.toml` holds two checks that are run once and
+recorded rather than in CI: the seeded-noise check of the dark rate and the resolving-time scan.
+
+## 64-channel block
+
+The 64-channel block counts photons on 64 strips at the 100 um pitch. A bias bank copies the
+block's 10 uA reference into every channel's `iref`, and a shared 8-bit threshold DAC copies its
+current into every channel's `ithr`, so one code sets the threshold of the whole line and each
+channel's trim removes its own offset. Each channel's `out` clocks a readout slice that counts its
+hits in 16 bits while the next line is read out.
+
+```
+ 10 uA ───────► gerstrip_biasbank ─ 64 × 10 uA ──────────► iref  ┐
+ 10 uA ───────► gerstrip_thrdac  ─ 64 × Ithr ────────────► ithr  ┤ 64 × gerstrip_channel ◄─ strip 0..63
+                   ▲ dac7..dac0                    trim3..0 ─────►┘        │ out
+                   │                                                       ▼
+ cfg_in ─► DAC link (8) ─► slice 0 (5) ─► ... ─► slice 63 (5) ─► cfg_out   64 × gerstrip_slice
+ clk, rst_n, expose, latch, shift ──────────────────────────────────────► sdo ◄─ slice 0 ◄─ ... ◄─ slice 63 ◄─ sdi
+```
+
+| Cell | Ports | Contents |
+|---|---|---|
+| `gerstrip_thrdac` | `dac7..dac0 iref ithr0..ithr63 vdd vss` | 255 binary-weighted sinks of 41.7 nA (10 uA / 240) from one 10 uA reference, summed into a master and copied 64 times by 32/2 pfet mirrors under lvt cascodes; the copies' gate line is filtered by 300 kOhm and the copies' gates |
+| `gerstrip_biasbank` | `iref iref0..iref63 vdd vss` | 64 copies of the 10 uA reference, 20/2 pfet mirrors under lvt cascodes, the same line filter |
+| `gerstrip_slice` | `hit clk rst_n expose latch shift sdi sdo cfg_clk cfg_in cfg_out update trim[3:0] calen` | hit capture, 16-bit counter, shadow register and count link; configuration link with holding registers |
+
+The nominal threshold is 1.30 fC, about 4 sigma of the noise at ss_hot, which DAC code 66 (2.75 uA)
+gives at trim code 8. Both current cells are fed by their reference currents alone, so they need no
+start-up. The DAC's filtered gate line takes about 25 us to settle after a code load (the `readout`
+bench's `ithr` pin moves 1.2 mV between 25 and 29 us), so you load the DAC code before a scan and
+leave it.
+
+The block's figures come from `signoff/gerstrip64.toml` in the `.ci/run` of commit fc63924 (the
+channel blocks extracted, the DAC and the bank from their schematics, which are not drawn):
+
+| Row | Limit | Worst (corner) | Status |
+|---|---|---|---|
+| Hits not counted exactly once, counts from sub-threshold hits or neighbours (`count`) | 0 | 0 at every corner | met |
+| Wrong words, wrong loads and code changes in the configuration, exposure and readout sequence (`readout`) | 0 | 0 (tt) | met |
+| Logic bench failures, reset unknowns (`logic`) | 0 | 0, 0 | met |
+| Slice setup and hold slack, slow and fast libraries, 5 % derate (`flow`) | at least 0 | 0.747 ns (slow), 0.116 ns (fast) | met |
+| Slice routing, DRC and antenna violations (`flow`) | 0 | 0 | met |
+| DAC full scale, code 255 (project) | 9.54 to 11.66 uA | 10.49 uA (ss_cold) to 10.63 uA (ff_cold) | met |
+| DAC code steps that fall, 64 copies, 30 samples (project) | 0 | 0 in every sample, worst DNL 0.40 LSB | met |
+| DAC copy spread at code 255, 30 samples (project) | at most 1.5 % rms | 0.69 to 1.17 % | met |
+| The same at the input (project, reported) | none | 0.028 to 0.048 fC | reported |
+| DAC gate line noise bandwidth (project) | at most 100 kHz | 48.1 kHz (ff_cold) | met |
+| Bias bank mean, spread over 30 samples (project) | 9 to 11 uA, at most 2 % rms | 9.76 uA (ss_cold), 0.76 to 1.18 % | met |
+| Least headroom of every DAC and bank device, code 255 (project) | at least 100 mV | 134.5 mV (ss_cold) | met |
+
+The count bench runs three channels on the three-strip sensor with the DAC at code 66 and the bank
+on their references, and the three slices co-simulated in Icarus through ngspice's `d_cosim`. The
+centre strip gets seven windows of hits: single 2 fC hits, 0.5 fC hits that must not count, and one
+pair of 2 fC hits at the corner's resolving time plus 10 %. The slices latch at the end of each
+window and every count is compared, the neighbours' too.
+
+A photon that arrives while `out` is still high gives no new edge, so the channel is a paralysable
+counter. The resolving time, the least spacing at which two 2 fC hits both count, comes from a
+spacing scan of pairs in 5 ns and then 1 ns steps (`signoff sim signoff/checks/once.toml resolving
+--corner CORNER`, recorded in `doc/results/resolving_time.txt`). The model's loss at a 1 MHz
+Poisson rate is 1 - exp(-rate × resolving time) (`gerstrip.model.counting_loss`).
+
+| Corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Resolving time | 64 ns | 68 ns | 65 ns | 59 ns |
+| Loss at 1 MHz, model | 6.20 % | 6.57 % | 6.29 % | 5.73 % |
+
+The readout bench loads trim codes 7, 8 and 9, calibration enables and DAC code 66 through the
+configuration chain of a three-slice cut, waits for the DAC, counts one exposure of 1, 3 and 2 hits,
+latches and shifts the words out while two more hits arrive, and reads those in a second readout.
+Every code is watched from the load on, and any change counts as an error.
 
 ## Readout logic
 
