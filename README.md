@@ -355,10 +355,11 @@ unknowns. `signoff run signoff/gerstrip64.toml --only faults` plants both.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit per block, and the top `gerstrip_channel` that the benches include |
+| `cells/` | one SPICE subcircuit per block, the top `gerstrip_channel` that the benches include, and the block's threshold DAC and bias bank |
 | `rtl/` | SystemVerilog of the readout slice and of the block's chain of slices |
-| `benches/` | ngspice testbenches, one per figure group, and the readout logic's Icarus testbenches (`benches/logic/`) |
-| `gerstrip/` | product code: the channel model and its bench, the crosstalk measurement, the sequence check, the trim procedure and its S-curve fitter, the noise ranking, the headroom search and the readout logic bench |
+| `flow/` | the slice's OpenROAD configuration, constraints and hooks, and `run.sh` |
+| `benches/` | ngspice testbenches, one per figure group, and the readout logic's Icarus testbenches with the wrappers that the count and readout benches co-simulate (`benches/logic/`) |
+| `gerstrip/` | product code: the channel model and its bench, the crosstalk measurement, the sequence check, the trim procedure and its S-curve fitter, the noise ranking and dark rate, the headroom search, the DAC and headroom benches of the block, the count, readout and resolving-time benches, the readout logic bench and the slice's flow script |
 | `layout/` | gdstk scripts of the drawn blocks, of the channel macro with its LEF and the three-channel array, and the picture generator |
 | `tools/` | the datasheet generator, the gm/ID table generator and the wire-load reader of the macro's extraction |
 | `tables/` | generated gm/ID and inverter delay tables |
