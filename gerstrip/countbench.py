@@ -19,7 +19,6 @@ HIT_FC = 2.0
 SMALL_FC = 0.5
 PULSE_NS = 0.75
 LEAD_NS = 100.0
-TAIL_NS = 300.0
 
 # Threshold DAC code of the nominal 1.30 fC threshold: 66 LSB of 10/240 uA is 2.75 uA
 NOMINAL_CODE = 66
@@ -46,15 +45,19 @@ class Window:
         return sum(1 for _, charge in self.hits if charge >= HIT_FC)
 
 
-def train(pair_ns, start_ns=300.0, spacing_ns=400.0):
-    """Windows of the count bench: single 2 fC hits, sub-threshold hits and one close pair."""
-    pattern = [[HIT_FC], [HIT_FC], [SMALL_FC], [HIT_FC], [HIT_FC, HIT_FC], [SMALL_FC], [HIT_FC]]
+def windows_of(groups, start_ns=300.0, period_ns=400.0):
+    """One window a period for each group of (offset in ns, charge) hits, latched before the next opens."""
     windows = []
-    for index, charges in enumerate(pattern):
-        first = start_ns + index * spacing_ns
-        hits = [(first + position * pair_ns, charge) for position, charge in enumerate(charges)]
-        windows.append(Window(hits, first + spacing_ns - LEAD_NS))
+    for index, group in enumerate(groups):
+        first = start_ns + index * period_ns
+        windows.append(Window([(first + offset, charge) for offset, charge in group], first + period_ns - LEAD_NS))
     return windows
+
+
+def train(pair_ns):
+    """Windows of the count bench: single 2 fC hits, sub-threshold hits and one close pair."""
+    single, small = [(0.0, HIT_FC)], [(0.0, SMALL_FC)]
+    return windows_of([single, single, small, single, [(0.0, HIT_FC), (pair_ns, HIT_FC)], small, single])
 
 
 def hit_source(name, node, hits):
@@ -204,6 +207,14 @@ def parse_counts(log, windows):
     return [found[index] for index in range(len(windows))]
 
 
+def count_windows(windows, vdd, folder, rtl=ROOT / "rtl"):
+    """Simulate the centre strip's windows on three channels and read each window's three counts."""
+    compile_slices(folder, windows, rtl)
+    deck = folder / "count.sp"
+    deck.write_text(deck_text(vdd, windows))
+    return parse_counts(run(deck), windows)
+
+
 def count_errors(windows, counts):
     """Hits not counted exactly once, plus counts from sub-threshold hits or on the neighbours."""
     errors = 0
@@ -234,11 +245,7 @@ def main(argv=None):
         pair_ns = arguments.pair or pair_spacing(corner)
         windows = train(pair_ns)
         print(f"# {corner}: pair of 2 fC hits {pair_ns} ns apart, {len(windows)} windows", flush=True)
-        compile_slices(workdir, windows, arguments.rtl)
-        deck = workdir / "count.sp"
-        deck.write_text(deck_text(vdd, windows))
-        log = run(deck)
-        counts = parse_counts(log, windows)
+        counts = count_windows(windows, vdd, workdir, arguments.rtl)
     except (KeyError, ValueError, OSError, CountError, SimulationError) as error:
         print(f"countbench: error: {error}", file=sys.stderr)
         return 1

@@ -80,10 +80,9 @@ def hits():
 
 
 def deck_text(vdd):
-    outputs = " ".join([f"dac{bit}" for bit in range(7, -1, -1)]
-                       + [f"trim_{strip}{bit}" for strip in "lhr" for bit in range(3, -1, -1)] + ["done"])
-    levels = " ".join(f"{net}_level" if net == "done" else net for net in outputs.split())
-    outputs = " ".join(f"digital_{net}" for net in outputs.split())
+    nets = [f"dac{bit}" for bit in range(7, -1, -1)] + [f"trim_{strip}{bit}" for strip in "lhr" for bit in range(3, -1, -1)]
+    outputs = " ".join(f"digital_{net}" for net in nets + ["done"])
+    levels = " ".join(nets + ["done_level"])
     stop = SETTLE_NS + SECOND_LATCH_NS + 700
     marks = [5000.0, 10000.0, 15000.0, 20000.0, SETTLE_NS, stop]
     settling = "\n".join(f"meas tran ithr_at_{index} find v(ithr_h) at={mark:.0f}n\n"

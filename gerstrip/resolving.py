@@ -5,23 +5,17 @@ import os
 import sys
 from pathlib import Path
 
-from gerstrip.countbench import HIT_FC, LEAD_NS, CountError, Window, compile_slices, deck_text, parse_counts
+from gerstrip.countbench import HIT_FC, CountError, count_windows, windows_of
 from gerstrip.model import counting_loss
-from gerstrip.ngspice import SimulationError, run
+from gerstrip.ngspice import SimulationError
 
 COARSE_NS = tuple(range(30, 115, 5))
-PERIOD_NS = 400.0
-START_NS = 300.0
 POISSON_RATE_HZ = 1e6
 
 
-def pair_windows(spacings, start_ns=START_NS, period_ns=PERIOD_NS):
+def pair_windows(spacings):
     """One window for each spacing, holding a pair of 2 fC hits on the centre strip."""
-    windows = []
-    for index, spacing in enumerate(spacings):
-        first = start_ns + index * period_ns
-        windows.append(Window([(first, HIT_FC), (first + spacing, HIT_FC)], first + period_ns - LEAD_NS))
-    return windows
+    return windows_of([[(0.0, HIT_FC), (spacing, HIT_FC)] for spacing in spacings])
 
 
 def least_resolved(spacings, counts):
@@ -39,10 +33,7 @@ def scan(spacings, vdd, workdir, name):
     folder.mkdir(parents=True, exist_ok=True)
     windows = pair_windows(spacings)
     print(f"# {name}: pairs {spacings[0]} to {spacings[-1]} ns apart", flush=True)
-    compile_slices(folder, windows)
-    deck = folder / "count.sp"
-    deck.write_text(deck_text(vdd, windows))
-    counts = parse_counts(run(deck), windows)
+    counts = count_windows(windows, vdd, folder)
     for spacing, (left, centre, right) in zip(spacings, counts):
         print(f"# pair {spacing} ns apart: counts {left} {centre} {right}", flush=True)
     return counts

@@ -402,11 +402,6 @@ def bench_cells(configuration, bench_name):
 
 def bench_uses_blocks(configuration, bench_name):
     """Whether a bench simulates any block of the library."""
-    bench = configuration.benches.get(bench_name, {})
-    if "deck" in bench and "cell" not in bench:
-        text = (ROOT / bench["deck"]).read_text()
-        if "cells/" in text:
-            return True
     return bool(bench_cells(configuration, bench_name))
 
 
