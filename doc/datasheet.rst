@@ -593,8 +593,8 @@ lvt cascode, and the mirrors' gate line runs through 300 kOhm, which with the co
 its noise bandwidth under 50 kHz. Its noise reaches every channel alike. The bias bank is built
 the same way with 20/2 mirrors at 10 uA. Neither cell biases itself, so neither needs a start-up.
 
-A code load settles slowly through the line's filter: in the ``readout`` bench the centre
-channel's ``ithr`` pin was 621.1 mV 25 us after the load and 622.2 mV at 29.4 us, against 535 mV
+A code load settles slowly through the line's filter: in the ``readout`` bench of ``.ci/run`` on
+commit fc63924 (channel blocks extracted, the DAC's schematic) the centre channel's ``ithr`` pin was 621.1 mV 25 us after the load and 622.2 mV at 29.4 us, against 535 mV
 at 5 us. Load the DAC code once before a scan.
 
 Each channel draws more from ``vdd`` as the threshold rises, because the threshold current flows
@@ -706,7 +706,8 @@ of the same height, so the formula overstates the rate, by about five times ther
 
 A hit that arrives while ``out`` is still high gives no new edge and stretches the pulse, so the
 channel is a paralysable counter whose dead time is the resolving time below. The least spacing at
-which two 2 fC hits both count comes from a scan of pairs (``doc/results/resolving_time.txt``). The
+which two 2 fC hits both count comes from a scan of pairs (``signoff sim signoff/checks/once.toml
+resolving``, run once before commit fc63924, recorded in ``doc/results/resolving_time.txt``). The
 model's loss at a Poisson rate n is 1 - exp(-n x resolving time).
 
 .. list-table:: Resolving time of two 2 fC hits, channel blocks extracted, DAC and bank schematic

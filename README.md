@@ -238,9 +238,9 @@ hits in 16 bits while the next line is read out.
 
 The nominal threshold is 1.30 fC, about 4 sigma of the noise at ss_hot, which DAC code 66 (2.75 uA)
 gives at trim code 8. Both current cells are fed by their reference currents alone, so they need no
-start-up. The DAC's filtered gate line takes about 25 us to settle after a code load (the `readout`
-bench's `ithr` pin moves 1.2 mV between 25 and 29 us), so you load the DAC code before a scan and
-leave it.
+start-up. The DAC's filtered gate line takes about 25 us to settle after a code load (in the
+`readout` bench of the run below, on the DAC's schematic, the centre channel's `ithr` pin still
+moves 1.2 mV between 25 and 29 us), so you load the DAC code before a scan and leave it.
 
 The block's figures come from `signoff/gerstrip64.toml` in the `.ci/run` of commit fc63924 (the
 channel blocks extracted, the DAC and the bank from their schematics, which are not drawn):
@@ -269,7 +269,8 @@ window and every count is compared, the neighbours' too.
 A photon that arrives while `out` is still high gives no new edge, so the channel is a paralysable
 counter. The resolving time, the least spacing at which two 2 fC hits both count, comes from a
 spacing scan of pairs in 5 ns and then 1 ns steps (`signoff sim signoff/checks/once.toml resolving
---corner CORNER`, recorded in `doc/results/resolving_time.txt`). The model's loss at a 1 MHz
+--corner CORNER`, run once before commit fc63924 with its count deck, every channel block extracted, the DAC and the bank from their
+schematics, recorded in `doc/results/resolving_time.txt`). The model's loss at a 1 MHz
 Poisson rate is 1 - exp(-rate × resolving time) (`gerstrip.model.counting_loss`).
 
 | Corner | tt | ss_hot | ss_cold | ff_cold |
