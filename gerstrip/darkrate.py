@@ -9,10 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-from gerstrip.model import ModelError, noise_count_rate
+from gerstrip.model import ELECTRON_FC, ModelError, noise_count_rate
 from gerstrip.trim import TARGET_FC
 
-ELECTRON_FC = 1.602176634e-4
 SPECTRUM = "decision_noise.txt"
 DECISION = "decision.txt"
 DECISION_LINE = re.compile(r"^\s*(sense_per_electron|threshold_volts)\s*=?\s*(\S+)\s*$")
