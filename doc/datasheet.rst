@@ -54,7 +54,9 @@ Pins
      - 10 uA into a diode-connected NMOS
    * - ``ithr``
      - current input
-     - global threshold current, 2.75 uA for the nominal 1.30 fC at code 8, 0 to 10.6 uA for about 0.1 to 4.2 fC
+     - global threshold current, 2.75 uA for the nominal 1.30 fC at code 8, 0 to 10.6 uA for about
+       0.1 to 4.2 fC at tt and 27 C. With fast transistors at 105 C the threshold is higher, and the
+       top of the range can give no pulse below 8 fC.
    * - ``vdd``, ``vss``
      - supply
      - 1.62 to 1.98 V
@@ -64,9 +66,10 @@ Operating conditions
 
 The channel is specified from 1.62 to 1.98 V and from -40 to 105 C, with a sensor of 4 pF to the
 backplane and 7 pF to each neighbour, and with 20 fF on ``out``. Every row is held at the corners of
-the specification. Two further corners of the project cross the passives against the transistors,
-because the shaper's poles follow the resistors and the gate oxide while its amplifiers follow the
-transistors.
+the specification. These corners do not include fast transistors at 105 C, which lie inside the
+specified ranges and give higher crosstalk than any corner listed. Two further corners of the
+project cross the passives against the transistors, because the shaper's poles follow the resistors
+and the gate oxide while its amplifiers follow the transistors.
 
 .. include:: datasheet/rows.rst
    :start-after: .. section conditions
@@ -81,7 +84,9 @@ Bias and threshold
    mirrors both currents and filters every line that it sends to an amplifier below 100 kHz.
    ``ithr`` is global, so it moves the threshold of every channel that it feeds. At code 8 the
    threshold follows ``ithr`` alone, from 0.13 fC with no current to 4.19 fC at 10.6 uA
-   (tt, 27 C).
+   (tt, 27 C). With fast transistors at 105 C the discriminator's input pair runs short of voltage
+   as Ithr rises, so the threshold at a given Ithr is higher than at 27 C, and at trim code 15 with
+   10.6 uA an 8 fC hit can give no pulse.
 
 Trim code
    ``trim3`` to ``trim0`` are static. The DAC holds eight fixed units against the code's units, so
@@ -746,8 +751,9 @@ its table above. The open items are these:
 - With the 40 % hysteresis, a comparator model on the ``.noise`` spectrum gives a second pulse on
   several percent of 2 fC hits (Design review, case R8a). The ``multipulse`` bench, with eight hits
   a corner, cannot resolve such a rate, and no rate bench or fix exists yet.
-- With fast transistors at 1.62 V and 105 C the discriminator's pair keeps little voltage across
-  it, which moves the untrimmed threshold against a trim made at 27 C. No row covers it yet.
+- With fast transistors at 105 C, at 1.62 V and at 1.98 V, the discriminator's pair keeps little
+  voltage across it. The threshold then rises against a trim made at 27 C, more at higher Ithr, and
+  at trim code 15 with 10.6 uA an 8 fC hit gives no pulse. No row covers it.
 - The boost timer of the baseline holder does not discharge on a supply dropout and runs out on a
   supply ramp slower than about 25 us. The ``startup`` bench covers only a 10 us ramp from 0 V.
 - The 64-channel block is not assembled as one netlist or layout. Its parts are simulated in

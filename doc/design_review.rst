@@ -214,10 +214,19 @@ block drawn and extracted, each from the bench named in its row.
        high.
      - threshold drifts about 2 codes from a room-temperature trim; no pulse at the hot crossing
      - The loads and their copies are 32/2 and 16/2 (were 8/2 and 4/2), which lowers the pair's
-       drains; the drift at that corner has not been run again.
-     - Partly open (``discriminator_pair_hot`` in ``signoff/pending``); row ``function_crossed`` of
-       ``signoff/gerstrip_crossings.toml``; ``threshold`` prints the untrimmed threshold at code 8
-       at every locked corner
+       drains.
+     - Open (``discriminator_pair_hot`` in ``signoff/pending``). With fast transistors at 105 C, at
+       1.62 V and at 1.98 V, the discriminator's pair keeps little voltage across it. The threshold
+       then rises against a trim made at 27 C, more at higher Ithr, and at trim code 15 with
+       10.6 uA an 8 fC hit gives no pulse. No row covers it. Row ``function_crossed`` of
+       ``signoff/gerstrip_crossings.toml`` runs the nominal threshold only; ``threshold`` prints
+       the untrimmed threshold at code 8 at every locked corner
+   * - H2
+     - Fast transistors at 105 C, inside the specified ranges but at no listed corner, raise the
+       threshold at a given Ithr and the crosstalk above every listed corner.
+     - documents overclaimed
+     - The documents name the conditions.
+     - No row; ``discriminator_pair_hot``
    * - L1
      - The drawn preamplifier couples 12.3 fF from ``fb`` to ``in``, 5 % on top of Cf, and the drawn
        blocks add about 0.8 ns of peaking time.

@@ -41,9 +41,9 @@ extracted preamplifier and integrators.
 
 | Row | Limit | Every block extracted, worst (corner) | Status |
 |---|---|---|---|
-| Crosstalk, 2 fC | at most 15 % | 8.38 to 9.14 %, 9.14 % (ff_cold) | met |
-| Crosstalk on the array extracted whole | at most 15 % | 8.38 to 9.14 %, 9.14 % (ff_cold) | met |
-| Crosstalk, stretch | at most 8 % | 9.14 % (ff_cold) | missed (stretch) |
+| Crosstalk, 2 fC | at most 15 % | 8.38 to 9.14 %, 9.14 % (ff_cold)[^hot] | met |
+| Crosstalk on the array extracted whole | at most 15 % | 8.38 to 9.14 %, 9.14 % (ff_cold)[^hot] | met |
+| Crosstalk, stretch | at most 8 % | 9.14 % (ff_cold)[^hot] | missed (stretch) |
 | Peaking time from the charge centroid | 18 to 30 ns | 20.43 to 27.48 ns, 23.68 ns at tt | met |
 | Pulse errors, three strips, 2 fC | 0 | 0 at every corner | met |
 | Wrong responses, whole-channel sequence | 0 | 0 (tt) | met |
@@ -69,9 +69,12 @@ extracted preamplifier and integrators.
 | Wrong responses after power-up (project) | 0 | 0 at every corner | met |
 | Settling after power-up (project, stretch) | at most 50 us | 60.0 us (ss_hot), 30 to 42 us elsewhere | missed (stretch) |
 | Hits with a second pulse under noise (project) | 0 | 0 at every corner | met |
-| Threshold at code 8, Ithr 2.75 uA, untrimmed (project, reported) | none | 1.28 to 1.33 fC | reported |
+| Threshold at code 8, Ithr 2.75 uA, untrimmed (project, reported) | none | 1.28 to 1.33 fC at the four corners; higher with fast transistors at 105 C | reported |
 | Noise counts at the nominal 1.30 fC threshold, Rice's formula (project) | at most 10 kHz | 1.11 kHz (ss_hot), 41 Hz at tt | met |
 | Supply current at the DAC's top code with trim 15 (project, reported) | none | 1.438 to 1.483 mA, 1.460 mA at tt | reported |
+
+[^hot]: These corners do not include fast transistors at 105 C, which lie inside the specified
+    ranges and give higher crosstalk than any corner listed.
 
 At the crossed corners (`signoff/gerstrip_crossings.toml`, same run) the peaking time is 29.73 ns
 with fast transistors and slow passives at 1.62 V and 105 C and 18.58 ns with slow transistors and
@@ -163,7 +166,7 @@ steps took 83 s (`runtime_s`, the sum of the times that the steps log) and the w
 | `out` | CMOS output | high while the shaper is past threshold |
 | `trim3..trim0` | CMOS inputs | static trim code, 0 to 15; code 8 adds nothing and a higher code raises the threshold |
 | `iref` | current input | 10 uA into a diode-connected NMOS |
-| `ithr` | current input | global threshold current, 2.75 uA for the nominal 1.30 fC at trim code 8, 0 to 10.6 uA for about 0.1 to 4.2 fC |
+| `ithr` | current input | global threshold current, 2.75 uA for the nominal 1.30 fC at code 8, 0 to 10.6 uA for about 0.1 to 4.2 fC at tt and 27 C. With fast transistors at 105 C the threshold is higher, and the top of the range can give no pulse below 8 fC. |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 
 ## Commands
